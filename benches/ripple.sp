@@ -1,0 +1,42 @@
+ottmatchline ripple: the slice under 100 mV peak-to-peak supply ripple with 1 ns edges
+.param period=5n
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
+.model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/ripple_tb"]
+.include $ROOT/spice/mlrow.sp
+.include $ROOT/spice/mlrep.sp
+.include $ROOT/spice/slice.sp
+.include $ROOT/benches/slice_harness.inc
+
+* RIPPLE
+* The trough is held through reset and calibration (27 cycles), then the 5.25 ns ripple walks
+* across every phase of the 5 ns clock during the writes and 22 searches.
+.param ripple_start={27.5*period}
+.csparam supply={vdd}
+Vdd_src vdd_src 0 pulse({vdd-0.05} {vdd+0.05} {ripple_start} 1n 1n 1.625n 5.25n)
+
+.save v(CLK)
+.save v(xcore.xr0.xc0.q) v(xcore.xr0.xc1.q) v(xcore.xr0.xc2.q) v(xcore.xr0.xc3.q) v(xcore.xr0.xc4.q) v(xcore.xr0.xc5.q) v(xcore.xr0.xc6.q) v(xcore.xr0.xc7.q) v(xcore.xr0.xc8.q) v(xcore.xr0.xc9.q) v(xcore.xr0.xc10.q) v(xcore.xr0.xc11.q) v(xcore.xr0.xc12.q) v(xcore.xr0.xc13.q) v(xcore.xr0.xc14.q) v(xcore.xr0.xc15.q)
+.save v(xcore.xr1.xc0.q) v(xcore.xr1.xc1.q) v(xcore.xr1.xc2.q) v(xcore.xr1.xc3.q) v(xcore.xr1.xc4.q) v(xcore.xr1.xc5.q) v(xcore.xr1.xc6.q) v(xcore.xr1.xc7.q) v(xcore.xr1.xc8.q) v(xcore.xr1.xc9.q) v(xcore.xr1.xc10.q) v(xcore.xr1.xc11.q) v(xcore.xr1.xc12.q) v(xcore.xr1.xc13.q) v(xcore.xr1.xc14.q) v(xcore.xr1.xc15.q)
+.save v(xcore.xrep.xc0.q) v(xcore.xrep.xc1.q) v(xcore.xrep.xc2.q) v(xcore.xrep.xc3.q) v(xcore.xrep.xc4.q) v(xcore.xrep.xc5.q) v(xcore.xrep.xc6.q) v(xcore.xrep.xc7.q) v(xcore.xrep.xc8.q) v(xcore.xrep.xc9.q) v(xcore.xrep.xc10.q) v(xcore.xrep.xc11.q) v(xcore.xrep.xc12.q) v(xcore.xrep.xc13.q) v(xcore.xrep.xc14.q) v(xcore.xrep.xc15.q)
+.tran 20p 285n 0 100p
+
+.control
+run
+let half = supply/2
+
+* STORED BITS AT THE END AGAINST THE WRITTEN WORDS
+* rows 0 and 1 hold 0xA5C3 and 0x25C3, the replica 0x4000
+let cell_flips = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let weight = 2^$bit
+  let want0 = floor(42435/weight) - 2*floor(42435/(2*weight))
+  let want1 = floor(9667/weight) - 2*floor(9667/(2*weight))
+  let wantrep = floor(16384/weight) - 2*floor(16384/(2*weight))
+  meas tran q0 find v(xcore.xr0.xc$bit.q) at=284n
+  meas tran q1 find v(xcore.xr1.xc$bit.q) at=284n
+  meas tran qrep find v(xcore.xrep.xc$bit.q) at=284n
+  let cell_flips = cell_flips + abs((q0 > half) - want0) + abs((q1 > half) - want1) + abs((qrep > half) - wantrep)
+end
+print cell_flips
+.endc
+.end

@@ -1,0 +1,57 @@
+ottmatchline slice: replica and two data rows, calibration, then both bit-15 mismatch polarities
+.param period=5n
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
+.model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/slice_tb"]
+.include $ROOT/spice/mlrow.sp
+.include $ROOT/spice/mlrep.sp
+.include $ROOT/spice/slice.sp
+.include $ROOT/benches/slice_harness.inc
+Vdd_src vdd_src 0 {vdd}
+.csparam supply={vdd}
+
+.save v(mark) v(VREF) v(xcore.strobe) v(xcore.eval_s) v(xcore.sl15) v(xcore.slb15)
+.save v(xcore.xr0.ml) v(xcore.xr1.ml)
+.tran 20p 190n 0 100p
+
+.control
+run
+let half = supply/2
+
+* STROBES OF THE MARKED PAIR
+* Search 1 is a full match of row 0 and a bit-15 mismatch of row 1 (SL and /D); search 2 the reverse (SLB and D).
+meas tran t_mark when v(mark)=half rise=1
+meas tran t_strobe1 when v(xcore.strobe)=half rise=1 from=t_mark
+meas tran t_strobe2 when v(xcore.strobe)=half rise=2 from=t_mark
+meas tran ml_full1 find v(xcore.xr0.ml) at=t_strobe1
+meas tran ml_miss1 find v(xcore.xr1.ml) at=t_strobe1
+meas tran ml_full2 find v(xcore.xr1.ml) at=t_strobe2
+meas tran ml_miss2 find v(xcore.xr0.ml) at=t_strobe2
+let ml_diff1 = ml_full1 - ml_miss1
+let ml_diff2 = ml_full2 - ml_miss2
+let ml_diff_mv = 1e3*(ml_diff1 < ml_diff2 ? ml_diff1 : ml_diff2)
+print ml_diff_mv
+
+* KICKBACK ACROSS THE FIRST STROBE
+let t_before = t_strobe1 - 100p
+let t_after = t_strobe1 + 500p
+meas tran vref_high max v(VREF) from=$&t_before to=$&t_after
+meas tran vref_low min v(VREF) from=$&t_before to=$&t_after
+let vref_kick_mv = 1e3*(vref_high - vref_low)
+print vref_kick_mv
+let t_just_before = t_strobe1 - 20p
+let t_settled = t_strobe1 + 300p
+meas tran ml_before find v(xcore.xr0.ml) at=$&t_just_before
+meas tran ml_low min v(xcore.xr0.ml) from=t_strobe1 to=$&t_settled
+let ml_kick_mv = 1e3*(ml_before - ml_low)
+print ml_kick_mv
+
+* SEARCH-LINE SKEW: SL15 RISES IN SEARCH 1, SLB15 IN SEARCH 2
+meas tran t_eval1 when v(xcore.eval_s)=half rise=1 from=t_mark
+meas tran t_eval2 when v(xcore.eval_s)=half rise=2 from=t_mark
+meas tran t_sl when v(xcore.sl15)=half rise=1 from=t_mark
+meas tran t_slb when v(xcore.slb15)=half rise=1 from=t_mark
+let skew = (t_sl - t_eval1) - (t_slb - t_eval2)
+let sl_skew_ps = 1e12*abs(skew)
+print sl_skew_ps
+.endc
+.end

@@ -1,0 +1,46 @@
+.subckt mlsa ML PRE_B STROBE VREF MATCH VDD VSS
+* ML PRECHARGE
+XMPC ML PRE_B VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 $ 30 fF restore < 1 ns at slow
+* ML KEEPER
+XMKN kg ML VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: small ML load
+XMKP kg ML VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum: small ML load
+XMK ML kg VDD VDD sg13_lv_pmos w=0.15u l=0.50u ng=1 $ long L: under 1/5 stack at sf
+* STROBE BUFFER
+XMB1N sb STROBE VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ fan-out 3: tail 50 ps after STROBE
+XMB1P sb STROBE VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ fan-out 3: tail 50 ps after STROBE
+XMB2N sd sb VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ fires tail after isolation
+XMB2P sd sb VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=1 $ resets latch in 2 ns
+* INPUT ISOLATION
+XMI1 g1 STROBE ML VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ tracks ML in 20 ps, opens first
+XMI2 g2 STROBE VREF VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ same as ML side: equal injection
+* HALF SWITCHES ON ML AND VREF
+XMJ1 ML sb ML VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 $ half switch: takes its injection back
+XMJ2 VREF sb VREF VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 $ half switch: takes its injection back
+* GATE DUMMIES, SOURCE AND DRAIN ON DELAYED STROBE
+XMD1 sd g1 sd VSS sg13_lv_nmos w=1.00u l=0.40u ng=1 $ 2/3 input: returns tail-step charge
+XMD2 sd g2 sd VSS sg13_lv_nmos w=1.00u l=0.40u ng=1 $ 2/3 input: returns tail-step charge
+* STRONGARM TAIL
+XMT tail sd VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 $ wide: fast first integration
+* INPUT PAIR
+XM1 x1 g1 tail VSS sg13_lv_nmos w=1.50u l=0.40u ng=1 $ 0.6 um2: 7 mV pair sigma
+XM2 x2 g2 tail VSS sg13_lv_nmos w=1.50u l=0.40u ng=1 $ 0.6 um2: 7 mV pair sigma
+* LATCH PAIRS
+XM3 on op x1 VSS sg13_lv_nmos w=0.80u l=0.15u ng=1 $ 0.12 um2: latch offset under 4 mV
+XM4 op on x2 VSS sg13_lv_nmos w=0.80u l=0.15u ng=1 $ 0.12 um2: latch offset under 4 mV
+XM5 on op VDD VDD sg13_lv_pmos w=0.80u l=0.15u ng=1 $ 0.12 um2: latch offset under 4 mV
+XM6 op on VDD VDD sg13_lv_pmos w=0.80u l=0.15u ng=1 $ 0.12 um2: latch offset under 4 mV
+* RESET WHILE STROBE LOW
+XMR1 on sd VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ reset in 2 ns, small load
+XMR2 op sd VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ reset in 2 ns, small load
+XMR3 x1 sd VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ clears x1 memory
+XMR4 x2 sd VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ clears x2 memory
+* NAND SR LATCH DRIVING MATCH
+XMS1 MATCH on VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ drives buf_1 plus 10 fF in 50 ps
+XMS2 MATCH qb VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ small: hold only
+XMS3 MATCH qb s1 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 $ feedback on top: load free of state
+XMS4 s1 on VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 $ input at VSS: same gate C both states
+XMS5 qb op VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ as MATCH side: equal load on on, op
+XMS6 qb MATCH VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ small: hold only
+XMS7 qb MATCH s2 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 $ feedback on top: load free of state
+XMS8 s2 op VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 $ as MATCH side: equal load on on, op
+.ends
