@@ -1,6 +1,10 @@
 ottmatchline array300: the array bench at 300 MHz
 .param period=3.333n
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
+.options method=gear reltol=1e-4
+* At 1.08 V the operating point of the whole macro fails without a shunt on every node.
+.if (vdd < 1.1)
+.options rshunt=1e12
+.endif
 .model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/array_tb"]
 .include $ROOT/spice/mlrow.sp
 .include $ROOT/spice/mlrep.sp

@@ -1,6 +1,10 @@
 ottmatchline ripple: the slice under 100 mV peak-to-peak supply ripple with 1 ns edges
 .param period=5n
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
+.options method=gear reltol=1e-4
+* At 1.08 V the operating point of the whole macro fails without a shunt on every node.
+.if (vdd < 1.1)
+.options rshunt=1e12
+.endif
 .model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/ripple_tb"]
 .include $ROOT/spice/mlrow.sp
 .include $ROOT/spice/mlrep.sp

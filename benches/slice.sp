@@ -1,6 +1,10 @@
 ottmatchline slice: replica and two data rows, calibration, then both bit-15 mismatch polarities
 .param period=5n
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
+.options method=gear reltol=1e-4
+* At 1.08 V the operating point of the whole macro fails without a shunt on every node.
+.if (vdd < 1.1)
+.options rshunt=1e12
+.endif
 .model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/slice_tb"]
 .include $ROOT/spice/mlrow.sp
 .include $ROOT/spice/mlrep.sp

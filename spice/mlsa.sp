@@ -17,18 +17,18 @@ XMI2 g2 STROBE VREF VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ same as ML side: equ
 XMJ1 ML sb ML VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 $ half switch: takes its injection back
 XMJ2 VREF sb VREF VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 $ half switch: takes its injection back
 * GATE DUMMIES, SOURCE AND DRAIN ON DELAYED STROBE
-XMD1 sd g1 sd VSS sg13_lv_nmos w=1.00u l=0.40u ng=1 $ 2/3 input: returns tail-step charge
-XMD2 sd g2 sd VSS sg13_lv_nmos w=1.00u l=0.40u ng=1 $ 2/3 input: returns tail-step charge
+XMD1 sd g1 sd VSS sg13_lv_nmos w=0.50u l=0.40u ng=1 $ 1/3 input: gate overshoot low, gain kept
+XMD2 sd g2 sd VSS sg13_lv_nmos w=0.50u l=0.40u ng=1 $ 1/3 input: gate overshoot low, gain kept
 * STRONGARM TAIL
 XMT tail sd VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 $ wide: fast first integration
 * INPUT PAIR
 XM1 x1 g1 tail VSS sg13_lv_nmos w=1.50u l=0.40u ng=1 $ 0.6 um2: 7 mV pair sigma
 XM2 x2 g2 tail VSS sg13_lv_nmos w=1.50u l=0.40u ng=1 $ 0.6 um2: 7 mV pair sigma
 * LATCH PAIRS
-XM3 on op x1 VSS sg13_lv_nmos w=0.80u l=0.15u ng=1 $ 0.12 um2: latch offset under 4 mV
-XM4 op on x2 VSS sg13_lv_nmos w=0.80u l=0.15u ng=1 $ 0.12 um2: latch offset under 4 mV
-XM5 on op VDD VDD sg13_lv_pmos w=0.80u l=0.15u ng=1 $ 0.12 um2: latch offset under 4 mV
-XM6 op on VDD VDD sg13_lv_pmos w=0.80u l=0.15u ng=1 $ 0.12 um2: latch offset under 4 mV
+XM3 on op x1 VSS sg13_lv_nmos w=1.60u l=0.20u ng=1 $ 0.32 um2: latch term 0.6x of first cut
+XM4 op on x2 VSS sg13_lv_nmos w=1.60u l=0.20u ng=1 $ 0.32 um2: latch term 0.6x of first cut
+XM5 on op VDD VDD sg13_lv_pmos w=1.60u l=0.20u ng=1 $ 0.32 um2: latch term 0.6x of first cut
+XM6 op on VDD VDD sg13_lv_pmos w=1.60u l=0.20u ng=1 $ 0.32 um2: latch term 0.6x of first cut
 * RESET WHILE STROBE LOW
 XMR1 on sd VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ reset in 2 ns, small load
 XMR2 op sd VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ reset in 2 ns, small load

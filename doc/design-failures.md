@@ -43,3 +43,48 @@ schematic runs (`signoff sim`) unless an entry says otherwise.
 - Cause: the budget counted only the line load (about 22 fF); the NAND3, the driver's own
   capacitance and the latches double it, about 1.07 pJ for 16 bits (0.21 mW at 200 MHz).
 - Fix: none yet; the array bench's power figure shows whether the 1 mW limit still holds.
+
+## Delay-line steps shrank at high codes
+
+- Failed: the first delay line gave steps falling from 34 ps at code 0 to 11 ps at code 15.
+- Cause: the starved node was only back to 1.03 V before the next edge (PMOS starving device
+  1u/0.5u too weak), and the second stage was starved as well.
+- Fix: PMOS starving device 4u/0.3u with a 2u switch, and a plain skewed restoring inverter.
+
+## Delay-line switches traded linearity for code-0 delay
+
+- Failed: shrinking the load switches to 0.3u/0.4u raised the step ratio to 1.36; switching the
+  capacitor's bottom plate gave a ratio of 1.10 but a code-0 delay of 0.38 ns.
+- Cause: the switch RC cost the low codes part of their charge; the off-state depletion
+  capacitance of a bottom-plate switch is about 20 % of its on value.
+- Fix: PMOS-only switches (the timed swing stays above |Vtp|). Code 0 is 0.25 ns at typical,
+  above the 0.15 ns aimed at; the off switches and the output stages hold it there.
+
+## Delay-line driver sized for a stand-in load
+
+- Failed: with the 17 real sense amplifiers (about 0.45 pF) the strobe rose in 268 ps at
+  typical.
+- Cause: the 8u output PMOS was sized for a stand-in load of about 0.1 pF.
+- Fix: a 32u/14u output driver behind a NAND with 8u stacked NMOS. A tapered chain skewed for
+  the rising edge was tried first and doubled the delay from IN falling to STROBE falling.
+
+## Phase generator too slow, then out of order
+
+- Failed: a ten-stage chain with L = 0.4 um gave 0.79 ns from clock to EVAL; after shortening
+  it, the rise order failed at typical by 21 ps.
+- Cause: the long chain, then a slow PRE_B taper (212 ps to 90 %).
+- Fix: a short chain with the gates fed straight from the CLK pin, and larger skewed tapers.
+  The strict 10 to 90 % non-overlap of 50 ps at fast now leaves 0.28 ns from clock to EVAL_S at
+  typical, over the 0.25 ns from clock to valid search line of the budget.
+
+## The cosimulated benches stalled
+
+- Failed: the slice and array benches advanced a few nanoseconds in ten minutes.
+- Cause: three faults of the bench, not of the macro. Unknown values from ctrl's registers before
+  the first falling edge went into the dac bridges; the logic's clock was taken from a node that
+  the bridges loaded, so it could sit on the threshold while the bridges switched; and ngspice's
+  Icarus bridge stalls when some bits of a port wider than eight bits are set (a one-bit test
+  with a 73-bit port stalled for bits 12 to 31 and ran for the others).
+- Fix: the bench drives unknowns as 0 (the reset test judges unknowns in the logic itself), the
+  logic's clock comes from the source ahead of the clock buffer, and every cosimulated port is
+  eight bits or less.
