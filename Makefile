@@ -4,7 +4,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all netlists cosim array test cpu-times clean
+.PHONY: all netlists cosim array slice ripple test cpu-times clean
 
 all: netlists cosim
 
@@ -37,7 +37,13 @@ $(BUILD)/sim/ripple_tb: $(COSIM_SOURCES)
 
 # MAIN JOB: THE WHOLE MACRO AT THE TYPICAL CORNER
 array: all
-	signoff sim signoff/ottmatchline.toml array --corner typical
+	signoff sim -j 1 benches/long.toml array --corner typical
+
+# SLICE AND RIPPLE AT ONE CORNER, WITHOUT MISMATCH (CORNER=typical by default)
+CORNER ?= typical
+
+slice ripple: all
+	signoff sim -j 1 benches/long.toml $@ --corner $(CORNER) --samples 0
 
 # SIGN-OFF OF EVERY CONFIGURATION, THEN THE OPEN ITEMS
 test: all

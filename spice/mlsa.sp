@@ -6,12 +6,12 @@ XMKN kg ML VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: small ML load
 XMKP kg ML VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum: small ML load
 XMK ML kg VDD VDD sg13_lv_pmos w=0.15u l=0.50u ng=1 $ long L: under 1/5 stack at sf
 * STROBE BUFFER
-XMB1N sb STROBE VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ fan-out 3: tail 50 ps after STROBE
-XMB1P sb STROBE VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ fan-out 3: tail 50 ps after STROBE
-XMB2N sd sb VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ fires tail after isolation
-XMB2P sd sb VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=1 $ resets latch in 2 ns
+XMB1N sb STROBE VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ fan-out 3: light STROBE pin
+XMB1P sb STROBE VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ fan-out 3: light STROBE pin
+XMB2N sd sb VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ fires tail after isolation opens
+XMB2P sd sb VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=1 $ drives tail, dummies, resets
 * INPUT ISOLATION
-XMI1 g1 STROBE ML VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ tracks ML in 20 ps, opens first
+XMI1 g1 STROBE ML VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ 0.5 um: tracks ML, small injection
 XMI2 g2 STROBE VREF VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ same as ML side: equal injection
 * HALF SWITCHES ON ML AND VREF
 XMJ1 ML sb ML VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 $ half switch: takes its injection back

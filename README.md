@@ -32,7 +32,27 @@ and temperature. The macro runs from 1.08 to 1.32 V and 0 to 85 C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout exists yet), simulated by
+`signoff` with the kit's corner models; each names its bench and corner. Figures that CI has
+not produced yet say so.
+
+| figure | limit | result | run |
+|---|---|---|---|
+| array errors (calibration, writes, pattern, random keys) | 0 | ARRAY_ERRORS | `array`, ARRAY_CORNERS, schematic |
+| search errors after calibration | 0 | ARRAY_SEARCH_ERRORS | `array`, ARRAY_CORNERS, schematic |
+| clock to slowest match output | <= 3 ns | ARRAY_T_SEARCH | `array`, ARRAY_CORNERS, schematic |
+| supply power, 200 MHz, random keys | <= 1 mW | ARRAY_POWER | `array`, typical, schematic |
+| calibrated delay code | 3 to 12 (design target) | ARRAY_CAL_CODE | `array`, ARRAY_CORNERS, schematic |
+| sense-amplifier offset sigma, 40 samples | <= 15 mV | 11.1 (typical), 13.1 (slow), OFFSET_OTHERS | `offset`, schematic |
+| delay-line step ratio, max/min | <= 1.5 | 1.19 (typical), 1.15 (slow), 1.17 (fast), 1.16 (sf), 1.18 (fs) | `dline`, schematic |
+| delay-line code 15 | <= 1.4 ns | 0.94 (typical), 1.19 (slow), 0.81 (fast), 1.16 (sf), 0.90 (fs) | `dline`, schematic |
+| matchline difference at the strobe, under mismatch | >= 150 mV | not measured: the slice bench is not in sign-off yet | `slice` |
+| search errors and cell flips under 100 mV ripple | 0 | not measured: the ripple bench is not in sign-off yet | `ripple` |
+| model against transistors, search delay | <= 15 % | not built yet | `model` |
+
+The array bench takes its time reference from the clock source ahead of the bench's clock
+buffer, and reads a falling match output at 30 % and a rising one at 70 % of the supply, so
+its delay figure is slightly pessimistic.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The current verdict is
 SIGNOFF OPEN while the items of `signoff/pending` stand.

@@ -26,16 +26,27 @@ schematic runs (`signoff sim`) unless an entry says otherwise.
 - Fix: the StrongARM outputs drive the bottom devices and the feedback goes on top; the
   offset without mismatch is now 0.25 mV.
 
-## Kickback of the sense amplifier is not cancelled yet
+## Kickback of the sense amplifier was not cancelled by dummies on STROBE
 
-- Failed: half-size dummies on STROBE let ML fall about 100 mV; full-size dummies on STROBE
-  (kept) give 26 mV of net ML fall but a 129 mV upward spike first, and VREF rises 13.6 mV,
-  over its 10 mV budget. Dummies fired from the internal nodes fired too late (141 mV down).
+- Failed: half-size dummies on STROBE let ML fall about 100 mV; full-size dummies gave 26 mV of
+  net ML fall but a 129 mV upward spike first, and VREF rose 13.6 mV, over its 10 mV budget.
+  Dummies fired from the internal nodes fired too late (141 mV down).
 - Cause: the dummies release their charge on the strobe edge, before the input devices draw
-  theirs; the kick is mostly common mode while ML and VREF carry very different capacitance,
-  so cross-coupled dummies cancel little of it.
-- Fix: open. The next step is PMOS input isolation gated by STROBE with the tail fired from a
-  delayed strobe.
+  theirs; the kick is mostly common mode while ML and VREF carry very different capacitance.
+- Fix: PMOS switches isolate the input gates from ML and VREF while STROBE is high, and the tail
+  fires from a buffered copy of the strobe. The row bench then gave 1.7 mV of ML kick (15.7 mV
+  upward spike) and about 1 mV on VREF at typical.
+
+## Isolated input gates fell with the tail
+
+- Failed: the first isolated-gate version read mismatches as matches (4 errors in the row
+  bench); the input gates dropped about 0.5 V when the tail fired.
+- Cause: the tail floats at 0.75 to 1.1 V during reset, and its fall pulls the floating gates
+  down through the gate-to-source capacitance.
+- Fix: a dummy NMOS on each input gate with source and drain on the delayed strobe. Dummies of
+  1.0/0.40 um overshot the gates and raised the offset sigma to 24.5 mV, so they are 0.5/0.40 um,
+  and the latch pairs grew from 0.8/0.15 to 1.6/0.20 um (11.1 mV over 40 samples at typical).
+  The slow corner gave 15.6 mV over 10 samples in the block bench, which is still open.
 
 ## Search-line energy is twice its budget
 
@@ -88,3 +99,12 @@ schematic runs (`signoff sim`) unless an entry says otherwise.
 - Fix: the bench drives unknowns as 0 (the reset test judges unknowns in the logic itself), the
   logic's clock comes from the source ahead of the clock buffer, and every cosimulated port is
   eight bits or less.
+
+## The whole macro did not simulate at the slow and fs corners
+
+- Failed: in the first CI run the array bench's operating point failed at slow (1.08 V, 0 C),
+  and at fs (1.32 V, 85 C) the transient stopped at 2.9 ns with "timestep too small".
+- Cause: floating nodes of the whole macro at the operating point (the isolated sense-amplifier
+  gates among them) at low supply, and the loose transient tolerance of 1e-3 at high supply.
+- Fix: the macro benches run at `reltol=1e-4` with gear integration, and add `rshunt=1e12`
+  below 1.1 V. A short run of the array deck passed its first 4 ns at both corners that way.
