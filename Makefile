@@ -57,8 +57,10 @@ test: all
 
 # CPU SECONDS OF EACH SIMULATION RUN, FROM THE NGSPICE LOGS
 cpu-times:
+	@echo "== CPU seconds of each simulation (ngspice's total analysis time)"
 	@find $(BUILD)/signoff -name run.log | sort | while read log; do \
-	    printf '%s %s\n' "$$(grep -h 'Total analysis time' $$log | awk '{print $$NF}' | tail -1)" "$$log"; \
+	    seconds=$$(grep -h 'Total analysis time' $$log | awk '{print $$NF}' | tail -1); \
+	    [ -z "$$seconds" ] || printf '%8s %s\n' "$$seconds" "$$log"; \
 	done
 
 clean:

@@ -19,6 +19,7 @@ Vdd_src vdd_src 0 {vdd}
 .control
 set wr_singlescale
 run
+rusage time
 let half = supply/2
 meas tran t_power_start when v(pwin)=half rise=1
 meas tran t_power_end when v(pwin)=half fall=1

@@ -89,6 +89,7 @@ Xlm16 lm16 m16 vdd vss sg13g2_buf_1
 
 .control
 run
+rusage time
 * LEVELS
 meas tran vdd_v find v(vdd) at=0.4n
 let vh = vdd_v*0.5

@@ -24,6 +24,7 @@ Xcld match 0 cap_cmim w=2.58u l=2.58u
 .tran 10p 323n
 .control
 run
+rusage time
 meas tran vddv find v(vdd) at=1n
 let vh = vddv/2
 * FIRST STROBE MUST READ MISMATCH

@@ -26,6 +26,7 @@ Vdd_src vdd_src 0 pulse({vdd-0.05} {vdd+0.05} {ripple_start} 1n 1n 1.625n 5.25n)
 
 .control
 run
+rusage time
 let half = supply/2
 
 * STORED BITS AT THE END AGAINST THE WRITTEN WORDS

@@ -19,6 +19,7 @@ Vdd_src vdd_src 0 {vdd}
 
 .control
 run
+rusage time
 let half = supply/2
 
 * STROBES OF THE MARKED PAIR

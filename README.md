@@ -38,12 +38,10 @@ not produced yet say so.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| array errors (calibration, writes, pattern, random keys) | 0 | ARRAY_ERRORS | `array`, ARRAY_CORNERS, schematic |
-| search errors after calibration | 0 | ARRAY_SEARCH_ERRORS | `array`, ARRAY_CORNERS, schematic |
-| clock to slowest match output | <= 3 ns | ARRAY_T_SEARCH | `array`, ARRAY_CORNERS, schematic |
-| supply power, 200 MHz, random keys | <= 1 mW | ARRAY_POWER | `array`, typical, schematic |
-| calibrated delay code | 3 to 12 (design target) | ARRAY_CAL_CODE | `array`, ARRAY_CORNERS, schematic |
-| sense-amplifier offset sigma, 40 samples | <= 15 mV | 11.1 (typical), 13.1 (slow), OFFSET_OTHERS | `offset`, schematic |
+| whole-macro function at typical and every corner | 0 errors | not met: in a partial run calibration failed at typical, slow, fast and sf, and the first unmasked full matches read mismatch | `array` (partial, killed after about 35 of 100 cycles), schematic |
+| clock to slowest match output | <= 3 ns | not measured: no array run has finished | `array` |
+| supply power, 200 MHz, random keys | <= 1 mW | not measured | `array` |
+| sense-amplifier offset sigma, 40 samples | <= 15 mV | 11.1 (typical), 13.1 (slow), 10.4 (fast), 13.6 (sf), 10.2 (fs) | `offset`, schematic |
 | delay-line step ratio, max/min | <= 1.5 | 1.19 (typical), 1.15 (slow), 1.17 (fast), 1.16 (sf), 1.18 (fs) | `dline`, schematic |
 | delay-line code 15 | <= 1.4 ns | 0.94 (typical), 1.19 (slow), 0.81 (fast), 1.16 (sf), 0.90 (fs) | `dline`, schematic |
 | matchline difference at the strobe, under mismatch | >= 150 mV | not measured: the slice bench is not in sign-off yet | `slice` |
@@ -54,8 +52,14 @@ The array bench takes its time reference from the clock source ahead of the benc
 buffer, and reads a falling match output at 30 % and a rising one at 70 % of the supply, so
 its delay figure is slightly pessimistic.
 
+The offset and delay-line figures come from `signoff sim` runs of those benches at each corner
+(offset with 40 fixed-seed mismatch samples); the array figures from the first CI run, which was
+stopped before its array runs ended.
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The current verdict is
-SIGNOFF OPEN while the items of `signoff/pending` stand.
+SIGNOFF OPEN while the items of `signoff/pending` stand. The whole-macro benches (array,
+array300, slice, ripple) are not part of sign-off yet because they do not fit CI's time; they run
+from `benches/long.toml` (`make array`, `make slice`, `make ripple`).
 
 ## Running it
 
@@ -98,4 +102,21 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 
 These are the rows of `signoff/pending`; CI prints the file after every run.
 
-PENDING_LIST
+`signoff/pending` holds every open row with its reason; CI prints it after each run. In short:
+
+- The whole-macro rows (function at typical and at every corner, entries correct, search delay,
+  power): calibration failed in the one partial array run, and the array bench does not fit CI's
+  time yet.
+- The slice and ripple rows (matchline difference, ripple errors and cell flips, and the
+  project's own slice rows on decisions, kickback and search-line skew): the slice is far over
+  its CPU budget and is not in sign-off yet.
+- The model, the logic bench in Icarus and Verilator, the reset test and the OpenROAD flow on
+  ctrl, with their rows: not built yet.
+- The drawn mlrow with its analog configuration and extracted bench, the datasheet, the layout,
+  model and logic faults, the drift, slice Monte Carlo and replica-open runs, the corner
+  crossings and the tests of the array bench's own measurements: not built yet.
+
+CI on a clean clone took 447 s of wall time on 8 cores with the macro benches out of sign-off
+(offset at 40 samples and dline, each at five corners, and the delay-line fault); its verdict is
+SIGNOFF OPEN. With the array and slice benches in, the first CI run had reached about a third
+of the array pattern after 50 minutes and was stopped.

@@ -108,3 +108,12 @@ schematic runs (`signoff sim`) unless an entry says otherwise.
   gates among them) at low supply, and the loose transient tolerance of 1e-3 at high supply.
 - Fix: the macro benches run at `reltol=1e-4` with gear integration, and add `rshunt=1e12`
   below 1.1 V. A short run of the array deck passed its first 4 ns at both corners that way.
+
+## Calibration fails in the whole macro
+
+- Failed: in the first CI run the array bench reported a failed calibration at typical, slow,
+  fast and sf, and the unmasked full matches of entries 0 and 1 read mismatch. The runs were
+  stopped after about 35 of their 100 cycles, so no later search was seen.
+- Cause: not found yet. The blocks each work in their own benches; the whole macro has not yet
+  run a search that was checked node by node.
+- Fix: open.
