@@ -1,7 +1,7 @@
 ottmatchline array300: the array bench at 300 MHz
 .param period=3.333n
-.options method=gear reltol=1e-4
-* At 1.08 V the operating point of the whole macro fails without a shunt on every node.
+* Gear and reltol=1e-4 come from the configuration. At 1.08 V the operating point of the whole
+* macro fails without a shunt on every node.
 .if (vdd < 1.1)
 .options rshunt=1e12
 .endif

@@ -1,7 +1,7 @@
 ottmatchline ripple: the slice under 100 mV peak-to-peak supply ripple with 1 ns edges
 .param period=5n
-.options method=gear reltol=1e-4
-* At 1.08 V the operating point of the whole macro fails without a shunt on every node.
+* Gear and reltol=1e-4 come from the configuration. At 1.08 V the operating point of the whole
+* macro fails without a shunt on every node.
 .if (vdd < 1.1)
 .options rshunt=1e12
 .endif

@@ -100,8 +100,6 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Open items
 
-These are the rows of `signoff/pending`; CI prints the file after every run.
-
 `signoff/pending` holds every open row with its reason; CI prints it after each run. In short:
 
 - The whole-macro rows (function at typical and at every corner, entries correct, search delay,
