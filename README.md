@@ -114,7 +114,7 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
   model and logic faults, the drift, slice Monte Carlo and replica-open runs, the corner
   crossings and the tests of the array bench's own measurements: not built yet.
 
-CI on a clean clone took 478 s of wall time on 8 cores with the macro benches out of sign-off
+CI on a clean clone took 515 s of wall time on 8 cores with the macro benches out of sign-off
 (offset at 40 samples and dline, each at five corners, and the delay-line fault); its verdict is
 SIGNOFF OPEN. With the array and slice benches in, the first CI run had reached about a third
 of the array pattern after 50 minutes and was stopped.
