@@ -4,7 +4,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all netlists cosim array slice ripple test cpu-times clean
+.PHONY: all netlists cosim array slice ripple unit-tests test cpu-times plots clean
 
 all: netlists cosim
 
@@ -14,11 +14,11 @@ netlists: spice/core.sp benches/array_harness.inc
 spice/core.sp: spice/core.tcl
 	tclsh $<
 
-benches/array_harness.inc benches/slice_harness.inc: benches/harness.tcl
+benches/array_harness.inc benches/slice_harness.inc: benches/harness.tcl spice/core.sp
 	tclsh $<
 
 # LOGIC FOR THE COSIMULATED BENCHES
-COSIM_SOURCES := rtl/ctrl.sv benches/array_tb.sv
+COSIM_SOURCES := rtl/ctrl.sv benches/search_monitor.sv benches/array_tb.sv
 
 cosim: $(BUILD)/sim/array_tb $(BUILD)/sim/slice_tb $(BUILD)/sim/ripple_tb
 
@@ -35,19 +35,30 @@ $(BUILD)/sim/ripple_tb: $(COSIM_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s array_tb -P array_tb.ROWS=2 -P array_tb.SLICE_PAIRS=11 -o $@ $^
 
-# MAIN JOB: THE WHOLE MACRO AT THE TYPICAL CORNER
-array: all
-	signoff sim -j 1 benches/long.toml array --corner typical
-
-# SLICE AND RIPPLE AT ONE CORNER, WITHOUT MISMATCH (CORNER=typical by default)
+# MAIN JOB: THE WHOLE MACRO AT ONE CORNER (CORNER=typical by default)
 CORNER ?= typical
 
-slice ripple: all
-	signoff sim -j 1 benches/long.toml $@ --corner $(CORNER) --samples 0
+array: all
+	signoff sim -j 1 signoff/ottmatchline.toml array --corner $(CORNER)
 
-# SIGN-OFF OF EVERY CONFIGURATION, THEN THE OPEN ITEMS
+# SLICE AND RIPPLE AT ONE CORNER, WITHOUT MISMATCH
+slice ripple: all
+	signoff sim -j 1 signoff/ottmatchline.toml $@ --corner $(CORNER) --samples 0
+
+# PLOTS OF AN ARRAY RUN IN doc/ (needs matplotlib), BY DEFAULT THE SIGN-OFF RUN AT TYPICAL
+PLOT_RUN ?= $(BUILD)/signoff/ottmatchline/spec/array/typical
+
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_RUN) doc
+
+# OWN TESTS: BENCH HARNESSES AND THE SEARCH MONITOR
+unit-tests: netlists
+	tclsh tests/run.tcl
+
+# OWN TESTS, SIGN-OFF OF EVERY CONFIGURATION, THEN THE OPEN ITEMS
 test: all
 	@status=0; \
+	tclsh tests/run.tcl || status=1; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -55,13 +66,18 @@ test: all
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# CPU SECONDS OF EACH SIMULATION RUN, FROM THE NGSPICE LOGS
+# CPU SECONDS OF EACH SIMULATION RUN, FROM THE NGSPICE LOGS, AND CPU MINUTES A BENCH
 cpu-times:
 	@echo "== CPU seconds of each simulation (ngspice's total analysis time)"
 	@find $(BUILD)/signoff -name run.log | sort | while read log; do \
 	    seconds=$$(grep -h 'Total analysis time' $$log | awk '{print $$NF}' | tail -1); \
-	    [ -z "$$seconds" ] || printf '%8s %s\n' "$$seconds" "$$log"; \
-	done
+	    printf '%8s %s\n' "$${seconds:-none}" "$$log"; \
+	done | tee $(BUILD)/cpu-times.txt
+	@echo "== CPU minutes a bench: runs, sum, slowest run"
+	@awk '$$1 != "none" { n = split($$2, part, "/"); bench = part[n - 2]; \
+	    runs[bench]++; sum[bench] += $$1; if ($$1 > slow[bench]) slow[bench] = $$1 } \
+	    END { for (b in runs) printf "%-10s %4d runs %8.1f min %6.1f min\n", b, runs[b], sum[b] / 60, slow[b] / 60 }' \
+	    $(BUILD)/cpu-times.txt | sort
 
 clean:
 	rm -rf $(BUILD)

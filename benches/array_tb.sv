@@ -3,8 +3,8 @@
 
 module array_tb #(
     parameter int ROWS            = 16,  // 16: whole array; 2: the slice's two data rows
-    parameter int RESET_CYCLES    = 3,
-    parameter int CAL_CYCLES      = 24,
+    parameter real RESET_NS       = 44,  // VREF settles behind 2 kohm and 4 pF (5 RC) first
+    parameter int CAL_CYCLES      = 30,  // after reset release; calibration takes 19
     parameter int RANDOM_SEARCHES = 8,
     parameter int SLICE_PAIRS     = 1    // slice: full-match and one-bit-mismatch search pairs
 ) (
@@ -145,15 +145,16 @@ module array_tb #(
   end
 
   // SCHEDULE
-  int cycle = 0;
-  int op_index = 0;
+  // The user pattern starts at the first falling edge with cal_done, or after CAL_CYCLES
+  // without it, which counts as an error.
+  int          cycles_since_release = 0;
+  int          op_index = 0;
+  int          cycles_after_last = 0;
+  logic        started = 1'b0, done = 1'b0;
+  int          errors = 0, searches_wanted = 0;
   logic [15:0]     entries[ROWS];
-  logic [ROWS-1:0] expected_pending, expected_match;
-  logic        check_pending = 1'b0, check_now = 1'b0;
-  int          errors = 0, search_errors = 0, searches_checked = 0;
-  real         clk_rise_time = 0.0, t_search = 0.0;
-  real         last_change[ROWS];
-  logic        done = 1'b0;
+  logic            search_next = 1'b0;
+  logic [ROWS-1:0] expected_next;
 
   function automatic logic [ROWS-1:0] expect_of(input logic [15:0] search_key,
                                                 input logic [15:0] search_mask);
@@ -166,7 +167,8 @@ module array_tb #(
   // rst_n is released between clock edges, as an asynchronous pin would be
   initial begin
     rst_n = 1'b0;
-    repeat (RESET_CYCLES) @(posedge clk);
+    #(RESET_NS);
+    @(posedge clk);
     #1.3 rst_n = 1'b1;
   end
 
@@ -175,74 +177,61 @@ module array_tb #(
     se <= 1'b0;
     pwin <= 1'b0;
     mark <= 1'b0;
-    if (cycle == RESET_CYCLES + CAL_CYCLES) begin
+    search_next <= 1'b0;
+    if (rst_n && !started && (cal_done || cycles_since_release >= CAL_CYCLES)) begin
+      started = 1'b1;
       if (!cal_done) begin
         errors++;
-        $display("array_tb: calibration not done after %0d cycles", CAL_CYCLES);
+        $display("array_tb: calibration not done %0d cycles after reset", CAL_CYCLES);
       end
       if (cal_fail) begin
         errors++;
         $display("array_tb: calibration failed");
       end
+      $display("cal_cycles = %0d", cycles_since_release);
     end
-    if (cycle >= RESET_CYCLES + CAL_CYCLES && op_index < op_count) begin
+    if (started && op_index < op_count) begin
       if (op_write[op_index]) begin
         we    <= 1'b1;
         waddr <= op_addr[op_index];
         wdata <= op_data[op_index];
         entries[op_addr[op_index]] = op_data[op_index];
       end else begin
-        se   <= 1'b1;
-        key  <= op_data[op_index];
-        mask <= op_mask[op_index];
-        pwin <= op_power[op_index];
-        mark <= op_mark[op_index];
-        expected_pending <= expect_of(op_data[op_index], op_mask[op_index]);
+        se            <= 1'b1;
+        key           <= op_data[op_index];
+        mask          <= op_mask[op_index];
+        pwin          <= op_power[op_index];
+        mark          <= op_mark[op_index];
+        search_next   <= 1'b1;
+        expected_next <= expect_of(op_data[op_index], op_mask[op_index]);
+        searches_wanted++;
       end
-      check_pending <= !op_write[op_index];
       op_index++;
-    end else begin
-      check_pending <= 1'b0;
     end
   end
 
   // CHECK AT THE RISING EDGE THAT ENDS EACH SEARCH CYCLE
+  search_monitor #(.ROWS(ROWS)) u_monitor (
+      .clk, .match, .search(search_next), .expected(expected_next)
+  );
+
   always @(posedge clk) begin
-    real cycle_delay;
-    cycle++;
-    if (check_now) begin
-      searches_checked++;
-      for (int entry = 0; entry < ROWS; entry++) begin
-        // entries not yet written hold their power-up state and are not judged
-        if (expected_match[entry] !== 1'bx && match[entry] !== expected_match[entry]) begin
-          search_errors++;
-          $display("array_tb: search %0d entry %0d read %b, expected %b",
-                   searches_checked, entry, match[entry], expected_match[entry]);
-        end
-        if (last_change[entry] > clk_rise_time) begin
-          cycle_delay = last_change[entry] - clk_rise_time;
-          if (cycle_delay > t_search) t_search = cycle_delay;
-        end
-      end
-    end
-    check_now      = check_pending;
-    expected_match = expected_pending;
-    clk_rise_time = $realtime;
-    if (!done && op_index == op_count && cycle > RESET_CYCLES + CAL_CYCLES + op_count + 2) begin
+    if (rst_n) cycles_since_release++;
+    if (started && op_index == op_count) cycles_after_last++;
+    if (!done && cycles_after_last == 3) begin
       done = 1'b1;
-      errors += search_errors;
-      $display("searches = %0d", searches_checked);
-      $display("search_errors = %0d", search_errors);
+      if (u_monitor.searches != searches_wanted) begin
+        errors++;
+        $display("array_tb: %0d searches judged of %0d", u_monitor.searches, searches_wanted);
+      end
+      errors += u_monitor.errors;
+      $display("searches = %0d", u_monitor.searches);
+      $display("search_errors = %0d", u_monitor.errors);
       $display("errors = %0d", errors);
-      $display("t_search_ns = %.4f", t_search);
+      $display("t_search_ns = %.4f", u_monitor.t_search);
       $display("cal_code = %0d", cal_code);
       $display("cal_fail = %0d", cal_fail);
     end
-  end
-
-  for (genvar entry = 0; entry < ROWS; entry++) begin : g_watch
-    initial last_change[entry] = 0.0;
-    always @(match[entry]) last_change[entry] = $realtime;
   end
 
 endmodule

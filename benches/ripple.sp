@@ -1,33 +1,33 @@
 ottmatchline ripple: the slice under 100 mV peak-to-peak supply ripple with 1 ns edges
 .param period=5n
-* Gear and reltol=1e-4 come from the configuration. At 1.08 V the operating point of the whole
-* macro fails without a shunt on every node.
-.if (vdd < 1.1)
-.options rshunt=1e12
-.endif
+.options klu
 .model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/ripple_tb"]
 .include $ROOT/spice/mlrow.sp
 .include $ROOT/spice/mlrep.sp
 .include $ROOT/spice/slice.sp
 .include $ROOT/benches/slice_harness.inc
 
-* RIPPLE
-* The trough is held through reset and calibration (27 cycles), then the 5.25 ns ripple walks
-* across every phase of the 5 ns clock during the writes and 22 searches.
-.param ripple_start={27.5*period}
+* SUPPLY RAMP AND RIPPLE
+* The supply ramps from 0 to the trough and stays there through reset and calibration (the
+* pattern starts at the falling edge after cycle 29), then the 5.25 ns ripple walks across every
+* phase of the 5 ns clock during the writes and 22 searches.
+.param ripple_start={30*period}
 .csparam supply={vdd}
-Vdd_src vdd_src 0 pulse({vdd-0.05} {vdd+0.05} {ripple_start} 1n 1n 1.625n 5.25n)
+Vdd_ramp vdd_trough 0 pwl(0 0 1n {vdd-0.05})
+Vdd_src vdd_src vdd_trough pulse(0 0.1 {ripple_start} 1n 1n 1.625n 5.25n)
 
 .save v(CLK)
 .save v(xcore.xr0.xc0.q) v(xcore.xr0.xc1.q) v(xcore.xr0.xc2.q) v(xcore.xr0.xc3.q) v(xcore.xr0.xc4.q) v(xcore.xr0.xc5.q) v(xcore.xr0.xc6.q) v(xcore.xr0.xc7.q) v(xcore.xr0.xc8.q) v(xcore.xr0.xc9.q) v(xcore.xr0.xc10.q) v(xcore.xr0.xc11.q) v(xcore.xr0.xc12.q) v(xcore.xr0.xc13.q) v(xcore.xr0.xc14.q) v(xcore.xr0.xc15.q)
 .save v(xcore.xr1.xc0.q) v(xcore.xr1.xc1.q) v(xcore.xr1.xc2.q) v(xcore.xr1.xc3.q) v(xcore.xr1.xc4.q) v(xcore.xr1.xc5.q) v(xcore.xr1.xc6.q) v(xcore.xr1.xc7.q) v(xcore.xr1.xc8.q) v(xcore.xr1.xc9.q) v(xcore.xr1.xc10.q) v(xcore.xr1.xc11.q) v(xcore.xr1.xc12.q) v(xcore.xr1.xc13.q) v(xcore.xr1.xc14.q) v(xcore.xr1.xc15.q)
 .save v(xcore.xrep.xc0.q) v(xcore.xrep.xc1.q) v(xcore.xrep.xc2.q) v(xcore.xrep.xc3.q) v(xcore.xrep.xc4.q) v(xcore.xrep.xc5.q) v(xcore.xrep.xc6.q) v(xcore.xrep.xc7.q) v(xcore.xrep.xc8.q) v(xcore.xrep.xc9.q) v(xcore.xrep.xc10.q) v(xcore.xrep.xc11.q) v(xcore.xrep.xc12.q) v(xcore.xrep.xc13.q) v(xcore.xrep.xc14.q) v(xcore.xrep.xc15.q)
-.tran 20p 285n 0 100p
+* reset 44 ns, calibration 19 cycles, 26 operations, the check 3 cycles later
+.tran 20p {44n + 50*period} 0 100p
 
 .control
 run
 rusage time
 let half = supply/2
+let t_end = time[length(time)-1] - 1n
 
 * STORED BITS AT THE END AGAINST THE WRITTEN WORDS
 * rows 0 and 1 hold 0xA5C3 and 0x25C3, the replica 0x4000
@@ -37,10 +37,10 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let want0 = floor(42435/weight) - 2*floor(42435/(2*weight))
   let want1 = floor(9667/weight) - 2*floor(9667/(2*weight))
   let wantrep = floor(16384/weight) - 2*floor(16384/(2*weight))
-  meas tran q0 find v(xcore.xr0.xc$bit.q) at=284n
-  meas tran q1 find v(xcore.xr1.xc$bit.q) at=284n
-  meas tran qrep find v(xcore.xrep.xc$bit.q) at=284n
-  let cell_flips = cell_flips + abs((q0 > half) - want0) + abs((q1 > half) - want1) + abs((qrep > half) - wantrep)
+  meas tran q0 find v(xcore.xr0.xc{$bit}.q) at=$&t_end
+  meas tran q1 find v(xcore.xr1.xc{$bit}.q) at=$&t_end
+  meas tran qrep find v(xcore.xrep.xc{$bit}.q) at=$&t_end
+  let cell_flips = cell_flips + abs((q0 gt half) - want0) + abs((q1 gt half) - want1) + abs((qrep gt half) - wantrep)
 end
 print cell_flips
 .endc

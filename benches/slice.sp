@@ -1,21 +1,20 @@
 ottmatchline slice: replica and two data rows, calibration, then both bit-15 mismatch polarities
 .param period=5n
-* Gear and reltol=1e-4 come from the configuration. At 1.08 V the operating point of the whole
-* macro fails without a shunt on every node.
-.if (vdd < 1.1)
-.options rshunt=1e12
-.endif
+.options klu
 .model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/slice_tb"]
 .include $ROOT/spice/mlrow.sp
 .include $ROOT/spice/mlrep.sp
 .include $ROOT/spice/slice.sp
 .include $ROOT/benches/slice_harness.inc
-Vdd_src vdd_src 0 {vdd}
+
+* SUPPLY RAMP FROM 0, AS AT POWER-UP
+Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 .csparam supply={vdd}
 
 .save v(mark) v(VREF) v(xcore.strobe) v(xcore.eval_s) v(xcore.sl15) v(xcore.slb15)
 .save v(xcore.xr0.ml) v(xcore.xr1.ml)
-.tran 20p 190n 0 100p
+* reset 44 ns, calibration 19 cycles, 6 operations, the check 3 cycles later
+.tran 20p {44n + 30*period} 0 100p
 
 .control
 run
@@ -33,7 +32,7 @@ meas tran ml_full2 find v(xcore.xr1.ml) at=t_strobe2
 meas tran ml_miss2 find v(xcore.xr0.ml) at=t_strobe2
 let ml_diff1 = ml_full1 - ml_miss1
 let ml_diff2 = ml_full2 - ml_miss2
-let ml_diff_mv = 1e3*(ml_diff1 < ml_diff2 ? ml_diff1 : ml_diff2)
+let ml_diff_mv = 1e3*(ml_diff1 lt ml_diff2 ? ml_diff1 : ml_diff2)
 print ml_diff_mv
 
 * KICKBACK ACROSS THE FIRST STROBE

@@ -1,0 +1,37 @@
+* The array bench; array.sp and array300.sp set its clock period.
+.options klu
+.model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/array_tb"]
+.include $ROOT/spice/mlrow.sp
+.include $ROOT/spice/mlrep.sp
+.include $ROOT/spice/core.sp
+.include $ROOT/benches/array_harness.inc
+
+* SUPPLY RAMP FROM 0, AS AT POWER-UP
+* A start with every cell and latch at half supply resolves them all at once and stalls the
+* time step; the ramp gives them the states that a chip finds.
+Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
+.csparam supply={vdd}
+
+* WAVEFORMS FOR THE PLOTS (doc/plots.py)
+.save v(CLK) v(pwin) v(mark) i(Vdd_src) v(VREF) v(xcore.strobe) v(xcore.eval_s) v(xcore.eval_w) v(REP_MATCH)
+.save v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(xcore.xrep.ml)
+.save v(xcore.xr0.ml) v(xcore.xr1.ml) v(xcore.xr2.ml) v(xcore.xr3.ml) v(xcore.xr4.ml) v(xcore.xr5.ml) v(xcore.xr6.ml) v(xcore.xr7.ml)
+.save v(xcore.xr8.ml) v(xcore.xr9.ml) v(xcore.xr10.ml) v(xcore.xr11.ml) v(xcore.xr12.ml) v(xcore.xr13.ml) v(xcore.xr14.ml) v(xcore.xr15.ml)
+.save v(MATCH0) v(MATCH1) v(MATCH2) v(MATCH3) v(MATCH4) v(MATCH5) v(MATCH6) v(MATCH7)
+.save v(MATCH8) v(MATCH9) v(MATCH10) v(MATCH11) v(MATCH12) v(MATCH13) v(MATCH14) v(MATCH15)
+* reset 44 ns, calibration 19 cycles, 71 operations, the check 3 cycles later
+.tran 20p {44n + 96*period} 0 100p
+
+.control
+set wr_singlescale
+run
+rusage time
+set filetype=binary
+write waves.raw
+let half = supply/2
+meas tran t_power_start when v(pwin)=half rise=1
+meas tran t_power_end when v(pwin)=half fall=1
+meas tran i_average avg i(Vdd_src) from=t_power_start to=t_power_end
+let power_mw = -i_average*supply*1e3
+print power_mw
+.endc

@@ -1,0 +1,13 @@
+harness_pins case: every input of a small project subcircuit is driven
+.subckt pair A B CLK MATCH0 VDD VSS
+.ends pair
+Vsup sup 0 1.2
+Xrsup sup vdd 0 rsil w=10u l=0.72u
+Vin a_src 0 pulse(0 1.2 1n 50p 50p 2n 5n)
+Xba A a_src vdd 0 sg13g2_buf_2
+Abridge [dig_b] [bridge_b] to_analog
+Xbb B bridge_b vdd 0 sg13g2_buf_2
+Vclk CLK 0 pulse(0 1.2 0 50p 50p 2.45n 5n)
+Xdut A B CLK MATCH0 vdd 0 pair
+Xload load MATCH0 vdd 0 sg13g2_buf_1
+.end

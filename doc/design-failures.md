@@ -104,16 +104,40 @@ schematic runs (`signoff sim`) unless an entry says otherwise.
 
 - Failed: in the first CI run the array bench's operating point failed at slow (1.08 V, 0 C),
   and at fs (1.32 V, 85 C) the transient stopped at 2.9 ns with "timestep too small".
-- Cause: floating nodes of the whole macro at the operating point (the isolated sense-amplifier
-  gates among them) at low supply, and the loose transient tolerance of 1e-3 at high supply.
-- Fix: the macro benches run at `reltol=1e-4` with gear integration, and add `rshunt=1e12`
-  below 1.1 V. A short run of the array deck passed its first 4 ns at both corners that way.
+- Cause: the operating point left all 272 cells and the 17 SR latches at half supply
+  (q = qb = 0.56 V at typical), and they all resolved together about 2 ns in. The floating select
+  lines of the next entry made it worse at low supply.
+- First fix, withdrawn: `reltol=1e-4` with gear, and `rshunt=1e12` below 1.1 V. Measured on 40 ns
+  of the array at typical, `reltol=1e-4` cost 766 s against 74 s with KLU at the default reltol,
+  and at slow `rshunt` itself stopped the transient at 4 ns.
+- Fix: the benches start as a chip does. The supplies and VREF ramp from 0 in 1 ns, so every
+  latch takes a defined state during the ramp, and ctrl holds reset for 44 ns, until VREF has
+  settled behind its 2 kohm and 4 pF (5 RC). The decks use KLU at the default tolerances.
 
-## Calibration fails in the whole macro
+## Calibration failed in the whole macro: the select lines were driven by nothing
 
 - Failed: in the first CI run the array bench reported a failed calibration at typical, slow,
-  fast and sf, and the unmasked full matches of entries 0 and 1 read mismatch. The runs were
-  stopped after about 35 of their 100 cycles, so no later search was seen.
-- Cause: not found yet. The blocks each work in their own benches; the whole macro has not yet
-  run a search that was checked node by node.
-- Fix: open.
+  fast and sf, and the unmasked full matches of entries 0 and 1 read mismatch.
+- Cause: a bench fault, not a circuit one. The harness generator named each buffer's output with
+  `string map {we WE_L se SE_L}`, which also turned `sel0` to `sel16` into `SE_LL0` to `SE_LL16`.
+  The core's `SEL0` to `SEL16` floated, no word line rose, the replica word was never written
+  and every search compared against the cells' power-up state.
+- Fix: the harness takes the core's pin list from the generated `.subckt` line and refuses a
+  port that no buffer, source or resistor drives. `tests/harness_pins.tcl` checks every bench
+  deck the same way, and its cases include the misnamed output.
+
+## Comparisons in the slice and ripple decks were file redirections
+
+- Failed: the slice never printed `ml_diff_mv`, and the ripple deck wrote a file named `half)`
+  and was voided.
+- Cause: in an ngspice `.control` block, `<` and `>` inside `let` redirect output.
+- Fix: `lt` and `gt`. In the same deck, `xc$bit.q` inside `v()` expanded to nothing; the node
+  name is now written `xc{$bit}.q`.
+
+## XSPICE devices slowed the whole circuit down
+
+- Failed: the cosimulated decks ran 1.8 times slower than their transistor count suggested.
+- Cause: ngspice forces trtol from 7 to 1 for the whole circuit when any XSPICE `A` device is
+  present.
+- Fix: `set xtrtol=4` in the configuration's ngspice start-up lines. The value was chosen by a
+  measured run at every corner (see the README for CPU times).
