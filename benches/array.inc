@@ -1,5 +1,7 @@
 * The array bench; array.sp and array300.sp set its clock period.
-.options klu
+* KLU, and node and current tolerances at 10 uV and 0.1 nA: on the slice this changed no figure
+* by more than 0.3 % and, with the 300 ps step limit, saved 15 % of the run time.
+.options klu vntol=1e-5 abstol=1e-10
 .model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/array_tb"]
 .include $ROOT/spice/mlrow.sp
 .include $ROOT/spice/mlrep.sp
@@ -19,8 +21,8 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 .save v(xcore.xr8.ml) v(xcore.xr9.ml) v(xcore.xr10.ml) v(xcore.xr11.ml) v(xcore.xr12.ml) v(xcore.xr13.ml) v(xcore.xr14.ml) v(xcore.xr15.ml)
 .save v(MATCH0) v(MATCH1) v(MATCH2) v(MATCH3) v(MATCH4) v(MATCH5) v(MATCH6) v(MATCH7)
 .save v(MATCH8) v(MATCH9) v(MATCH10) v(MATCH11) v(MATCH12) v(MATCH13) v(MATCH14) v(MATCH15)
-* reset 44 ns, calibration 19 cycles, 71 operations, the check 3 cycles later
-.tran 20p {44n + 96*period} 0 100p
+* reset 44 ns, calibration 19 cycles, 71 operations, the check 2.5 cycles later
+.tran 20p {44n + 94*period} 0 300p
 
 .control
 set wr_singlescale

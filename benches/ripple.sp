@@ -1,6 +1,8 @@
 ottmatchline ripple: the slice under 100 mV peak-to-peak supply ripple with 1 ns edges
 .param period=5n
-.options klu
+* KLU, and node and current tolerances at 10 uV and 0.1 nA: on the slice this changed no figure
+* by more than 0.3 % and, with the 300 ps step limit, saved 15 % of the run time.
+.options klu vntol=1e-5 abstol=1e-10
 .model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/ripple_tb"]
 .include $ROOT/spice/mlrow.sp
 .include $ROOT/spice/mlrep.sp
@@ -20,8 +22,8 @@ Vdd_src vdd_src vdd_trough pulse(0 0.1 {ripple_start} 1n 1n 1.625n 5.25n)
 .save v(xcore.xr0.xc0.q) v(xcore.xr0.xc1.q) v(xcore.xr0.xc2.q) v(xcore.xr0.xc3.q) v(xcore.xr0.xc4.q) v(xcore.xr0.xc5.q) v(xcore.xr0.xc6.q) v(xcore.xr0.xc7.q) v(xcore.xr0.xc8.q) v(xcore.xr0.xc9.q) v(xcore.xr0.xc10.q) v(xcore.xr0.xc11.q) v(xcore.xr0.xc12.q) v(xcore.xr0.xc13.q) v(xcore.xr0.xc14.q) v(xcore.xr0.xc15.q)
 .save v(xcore.xr1.xc0.q) v(xcore.xr1.xc1.q) v(xcore.xr1.xc2.q) v(xcore.xr1.xc3.q) v(xcore.xr1.xc4.q) v(xcore.xr1.xc5.q) v(xcore.xr1.xc6.q) v(xcore.xr1.xc7.q) v(xcore.xr1.xc8.q) v(xcore.xr1.xc9.q) v(xcore.xr1.xc10.q) v(xcore.xr1.xc11.q) v(xcore.xr1.xc12.q) v(xcore.xr1.xc13.q) v(xcore.xr1.xc14.q) v(xcore.xr1.xc15.q)
 .save v(xcore.xrep.xc0.q) v(xcore.xrep.xc1.q) v(xcore.xrep.xc2.q) v(xcore.xrep.xc3.q) v(xcore.xrep.xc4.q) v(xcore.xrep.xc5.q) v(xcore.xrep.xc6.q) v(xcore.xrep.xc7.q) v(xcore.xrep.xc8.q) v(xcore.xrep.xc9.q) v(xcore.xrep.xc10.q) v(xcore.xrep.xc11.q) v(xcore.xrep.xc12.q) v(xcore.xrep.xc13.q) v(xcore.xrep.xc14.q) v(xcore.xrep.xc15.q)
-* reset 44 ns, calibration 19 cycles, 26 operations, the check 3 cycles later
-.tran 20p {44n + 50*period} 0 100p
+* reset 44 ns, calibration 19 cycles, 26 operations, the check 2.5 cycles later
+.tran 20p {44n + 49*period} 0 300p
 
 .control
 run

@@ -124,23 +124,25 @@ def main():
         (index_key0, "xr1", "match1", "bit 0 mismatch (entry 1, key 0)"),
     ]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5.5), dpi=100, sharex=True)
-    for (t, row, output, label), colour in zip(cases, ["tab:green", "tab:red", "tab:orange"]):
+    styles = [("tab:green", "-"), ("tab:red", "-"), ("tab:orange", "--")]
+    for (t, row, output, label), (colour, style) in zip(cases, styles):
         edge = clock_before(t)
         keep = window(time, edge, span)
         x = (time[keep] - edge) * 1e9
-        top.plot(x, waves[f"v(xcore.{row}.ml)"][keep], color=colour, label=label)
-        bottom.plot(x, waves[f"v({output})"][keep], color=colour, label=f"{output.upper()}, {label}")
+        top.plot(x, waves[f"v(xcore.{row}.ml)"][keep], color=colour, linestyle=style, label=label)
+        bottom.plot(x, waves[f"v({output})"][keep], color=colour, linestyle=style,
+                    label=f"{output.upper()}, {label}")
     edge = clock_before(upper_bit15)
     keep = window(time, edge, span)
     x = (time[keep] - edge) * 1e9
-    top.plot(x, waves["v(xcore.xrep.ml)"][keep], color="tab:blue", label="replica (key P, bit 15)")
+    top.plot(x, waves["v(xcore.xrep.ml)"][keep], color="tab:blue", label="replica, 0x4000 against the bit-15 key")
     top.plot(x, waves["v(vref)"][keep], "k--", label="VREF")
     top.plot(x, waves["v(xcore.strobe)"][keep], color="grey", linewidth=0.8, label="STROBE")
     bottom.plot(x, waves["v(clk)"][keep], color="grey", linewidth=0.8, label="CLK")
     top.set_ylabel("matchline (V)")
     bottom.set_ylabel("output (V)")
     bottom.set_xlabel("time after clk rising (ns)")
-    top.set_title(f"Search at code {code_at(edge + 0.2 * period)}: matchlines and match outputs")
+    top.set_title(f"Searches at code {code_at(edge + 0.2 * period)}, each from its own clk edge")
     top.legend(fontsize=6, loc="lower left")
     bottom.legend(fontsize=6, loc="center right")
     top.grid(alpha=0.3)
