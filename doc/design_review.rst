@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading only. Each finding below is a failing
-case of the plan, with its fix and the run that must show the fix. "Not built yet" means the run
+The plan was reviewed twice before design work, by reading only, and the first cut once more on
+its netlists and benches (C1 to C4). Each finding below is a failing case, with its fix and the
+run that must show the fix. "Not built yet" means the run
 that covers the case does not exist yet and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -20,37 +21,37 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - high
      - SL and SLB from identical gate-plus-driver paths; replica word 0x4000; each trial
        searches 0xC000 and 0x0000 and passes only if both read mismatch.
-     - slice (sl_skew_ps, search_errors): not in sign-off yet (the slice is too slow for CI); the periphery block bench gave an SL-to-SLB skew of 0.3 ps at slow, 6 ps worst over 8 mismatch samples
+     - slice, 8 samples at each of five corners (CI run of 2026-12-25): 0 search errors and an SL-to-SLB skew of at most 5.5 ps in the 29 runs that finished; 11 runs stopped in the supply ramp (see ``signoff/pending``)
    * - R2
      - The array pattern tested each upper bit in one polarity only and never timed a 1-to-0
        output edge on a far-bit mismatch.
      - high
      - P for even and ~P for odd entries, a full match before each upper pass, bit 15 first,
        Gray-order index keys.
-     - array (errors, t_search_ns): pattern built; not met, calibration failed in a partial run
+     - array at five corners (CI run of 2026-12-25): 0 errors over the 53 searches at every corner; the planned circuit fault on the bit-15 SLB driver is not built (the delay-line fault stands instead)
    * - R3
      - Latches reopened while the word line was still high, so a row took the next write's bits.
      - high
      - LAT_B and PRE_B fall only after EVAL_S and EVAL_W have fallen; back-to-back writes of
        differing words followed by full-match searches.
-     - array: not met yet (partial run); the phase block bench gave 54 ps and 221 ps of non-overlap at fast
+     - array at five corners: the back-to-back writes of P and ~P entries and their full-match searches read right at every corner; the phase block bench gave 54 ps and 221 ps of non-overlap at fast
    * - R4
      - ctrl launched on the rising edge that closes the latches, a hold race.
      - high
      - ctrl launches its periphery outputs on the falling edge.
-     - array: built in ctrl; not met yet (partial run); flow hold slack not built yet
+     - array at five corners: met; flow hold slack not built yet
    * - R5
      - One guard step did not cover sense and stack mismatch.
      - high
      - Replica bits 15 and 14 at about half current, so the replica crosses VREF about one
        matchline fall time after any data row.
-     - slice under mismatch, 8 samples x 5 corners: not in sign-off yet; the row block bench gave the replica 261 ps (typical) and 242 ps (slow) behind a data row; slice-mc not built yet
+     - slice under mismatch at five corners: no search error in the 29 runs that finished, matchline difference at least 533 mV (sf); 11 runs voided in the supply ramp; ``make slice-mc`` not built yet
    * - R6
      - Supply ripple against a fixed VREF moved the needed strobe by more than a step.
      - high
      - Replica margin of R5; ripple trough held through calibration, then a 5.25 ns ripple over
        22 searches.
-     - ripple: not in sign-off yet (built on the slice)
+     - ripple at five corners (CI run of 2026-12-25): 0 search errors over 22 searches and 0 cell flips at every corner
    * - R7
      - Temperature and VREF drift after calibration.
      - medium
@@ -60,7 +61,7 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - Late codes fired the strobe in precharge and the fallback code was unsafe.
      - high
      - Delay range so that code 15 fires inside the high phase at slow; STROBE = dline AND EVAL_S.
-     - dline (range_max_ns at 5 corners): met, code 15 at most 1.19 ns; phase and dline give 1.65 ns from clock to strobe at slow in a block bench; replica-open run not built yet
+     - dline at five corners: code 15 at most 1.19 ns (slow); replica-open run not built yet
    * - R9
      - Reset release not synchronised.
      - high
@@ -70,18 +71,18 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - CI time.
      - medium
      - Per-bench CPU budgets; each run's CPU time printed.
-     - CI: the macro benches do not fit CI yet and run from benches/long.toml
+     - CI on a clean clone with every macro bench in sign-off: CI_TIME; each run's CPU time is printed
    * - R11
      - Binary-weighted starving currents gave steps from 17 to 275 ps.
      - high
      - Fixed long-L starving devices and a binary-weighted switched load.
-     - dline (step_ratio at 5 corners): met, 1.15 to 1.19
+     - dline at five corners: step ratio 1.15 to 1.23; calibrated code in the array 11 (typical), 10 (slow), 15 (fast), 8 (sf), 15 (fs), so the 3 to 12 aim is missed at fast and fs
    * - R12
      - Sense-amplifier kickback of eight times its budget.
      - high
      - 4 pF MIM on VREF, kickback cancellation in mlsa, 14 more sense amplifiers on VREF in the
        slice.
-     - slice (vref_kick_mv, ml_kick_mv): not in sign-off yet; the row block bench gave 1.7 mV on a full-match matchline and about 1 mV on VREF at typical
+     - slice under mismatch at five corners: VREF kick at most 1.33 mV and matchline kick at most 6.6 mV in the 29 runs that finished
    * - S1
      - A supply rise after calibration (1.08 V to 1.32 V with no reset) uses up the replica
        margin, and no bench calibrates at one end and searches at the other.
@@ -94,14 +95,14 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - high
      - The data-gated device sits next to the matchline, the search-line device next to VSS;
        array and slice write the complement, then the word, then search it unmasked.
-     - array and slice: not met yet: the first unmasked full matches read mismatch in a partial array run, cause not found
+     - array at five corners: the unmasked full matches of entries 0 and 1 straight after their complements read match at every corner; slice likewise in the 29 runs that finished
    * - S3
      - An asynchronous reset during a user write switches the muxes while the latches close and
        can write a mixed word or a transient address.
      - high
      - Reset forces only the write enable, search enable and selects low at once; data, key,
        mask and mode selects change only at a falling clock edge.
-     - logic bench not built yet
+     - ctrl change made; the logic bench that would show it is not built yet
    * - S4
      - At slow process with 1.32 V and VREF 0.76 V the delay range ends near the replica's
        crossing, and saturation hides the lost guard step.
@@ -113,3 +114,28 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - high
      - A bench with the extracted row, real periphery and the replica at the same loads.
      - not built yet (``mlrow_extracted_bench``)
+   * - C1
+     - The harness generator mapped buffer names with ``string map {we WE_L se SE_L}``, so the
+       select outputs became ``SE_LL0`` to ``SE_LL16`` and the core's ``SEL0`` to ``SEL16`` floated.
+     - high
+     - The harness takes the core's pins from its ``.subckt`` line and refuses an undriven port;
+       ``tests/harness_pins.tcl`` checks every bench deck.
+     - tests: the four macro decks pass and the misnamed-output case fails, as it must; array at five corners with 0 errors
+   * - C2
+     - ``<`` and ``>`` inside ``let`` are file redirections in ngspice; the slice printed no
+       matchline difference and the ripple deck was voided.
+     - high
+     - ``lt`` and ``gt``.
+     - slice prints ``ml_diff_mv`` (828 to 935 mV at typical under mismatch); ripple prints ``cell_flips``
+   * - C3
+     - ``rshunt`` stopped the slow array, ``reltol=1e-4`` cost seven times the run time, and
+       XSPICE forced trtol to 1.
+     - medium
+     - No rshunt, KLU at default reltol, ``xtrtol=4`` (7 stalled the slow array), a supply ramp.
+     - array at five corners in 37 to 40 CPU-minutes each
+   * - C4
+     - The sense amplifier's input switch lags a falling matchline, so the replica reads match
+       with its line below VREF; the offset bench's slow ramp cannot show it.
+     - medium
+     - A fast-slope offset case, and the dynamic threshold stated per corner.
+     - seen in the typical array run (match at 38 mV below VREF, mismatch at 72 mV below); the offset case is not built yet (``dynamic_threshold``)

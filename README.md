@@ -33,45 +33,50 @@ and temperature. The macro runs from 1.08 to 1.32 V and 0 to 85 C.
 ## Results
 
 Every figure below comes from the schematic netlists (no layout exists yet), simulated by
-`signoff` with the kit's corner models; each names its bench and corner. Figures that CI has
-not produced yet say so.
+`signoff run` in the CI run of 2026-12-25 on a clean clone (commit f481267), with the kit's corner
+models. The whole-macro benches run ctrl in Icarus through ngspice's d_cosim.
 
-| figure | limit | result | run |
+| figure | limit | result | bench, source |
 |---|---|---|---|
-| whole-macro function at typical and every corner | 0 errors | not met: in a partial run calibration failed at typical, slow, fast and sf, and the first unmasked full matches read mismatch | `array` (partial, killed after about 35 of 100 cycles), schematic |
-| clock to slowest match output | <= 3 ns | not measured: no array run has finished | `array` |
-| supply power, 200 MHz, random keys | <= 1 mW | not measured | `array` |
-| sense-amplifier offset sigma, 40 samples | <= 15 mV | 11.1 (typical), 13.1 (slow), 10.4 (fast), 13.6 (sf), 10.2 (fs) | `offset`, schematic |
-| delay-line step ratio, max/min | <= 1.5 | 1.19 (typical), 1.15 (slow), 1.17 (fast), 1.16 (sf), 1.18 (fs) | `dline`, schematic |
-| delay-line code 15 | <= 1.4 ns | 0.94 (typical), 1.19 (slow), 0.81 (fast), 1.16 (sf), 0.90 (fs) | `dline`, schematic |
-| matchline difference at the strobe, under mismatch | >= 150 mV | not measured: the slice bench is not in sign-off yet | `slice` |
-| search errors and cell flips under 100 mV ripple | 0 | not measured: the ripple bench is not in sign-off yet | `ripple` |
+| whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | 0 at typical, slow, fast, sf and fs | `array`, schematic |
+| entries correct: one-bit mismatch at every position, full match, masked bits | 0 errors | 0 at every corner | `array`, schematic |
+| clock to slowest match output | <= 3 ns | 1.49 (typical), 2.02 (slow), 1.41 (fast), 1.64 (sf), 1.63 (fs) | `array`, schematic |
+| supply power, 200 MHz, random keys | <= 1 mW at typical | 0.876 (typical); 0.68 to 1.14 at the other corners | `array`, schematic |
+| calibrated code | (3 to 12 aimed) | 11 (typical), 10 (slow), 15 (fast), 8 (sf), 15 (fs) | `array`, schematic |
+| matchline difference at the strobe, 8 mismatch samples a corner | >= 150 mV | at least 828 (typical), 565 (slow), 1189 (fast), 533 (sf), 1202 (fs) in the 29 runs that finished; 11 runs stalled in the supply ramp, so the row is open | `slice`, schematic |
+| slice decisions, kickback and search-line skew under mismatch | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 1.33 mV on VREF, 6.6 mV on a full-match matchline and 5.5 ps, in the same 29 runs | `slice`, schematic |
+| search errors and cell flips under 100 mV ripple | 0 | 0 errors over 22 searches and 0 flips at typical, slow, fast, sf and fs | `ripple`, schematic |
+| sense-amplifier offset sigma, 40 samples | <= 15 mV | 11.1 (typical), 13.2 (slow), 10.4 (fast), 13.5 (sf), 10.2 (fs) | `offset`, schematic |
+| delay-line step ratio, max/min | <= 1.5 | 1.23 (typical), 1.15 (slow), 1.15 (fast), 1.23 (sf), 1.21 (fs) | `dline`, schematic |
+| delay-line code 15 | <= 1.4 ns | 0.94 (typical), 1.19 (slow), 0.80 (fast), 1.15 (sf), 0.90 (fs) | `dline`, schematic |
+| whole pattern at 300 MHz (stretch) | 0 errors | ARRAY300_TABLE | `array300`, schematic |
 | model against transistors, search delay | <= 15 % | not built yet | `model` |
 
 The array bench takes its time reference from the clock source ahead of the bench's clock
 buffer, and reads a falling match output at 30 % and a rising one at 70 % of the supply, so
-its delay figure is slightly pessimistic.
+its delay figure is slightly pessimistic. `doc/calibration.png` and `doc/search.png` are drawn
+from the typical array run of the same CI run (`make plots`).
 
-The offset and delay-line figures come from `signoff sim` runs of those benches at each corner
-(offset with 40 fixed-seed mismatch samples); the array figures from the first CI run, which was
-stopped before its array runs ended.
-
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The current verdict is
-SIGNOFF OPEN while the items of `signoff/pending` stand. The whole-macro benches (array,
-array300, slice, ripple) are not part of sign-off yet because they do not fit CI's time; they run
-from `benches/long.toml` (`make array`, `make slice`, `make ripple`).
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The verdict is SIGNOFF OPEN
+while the items of `signoff/pending` stand.
 
 ## Running it
 
 On a fresh machine with the tools below, from the project's root:
 
 ```
-make array      # main job: the whole macro at the typical corner, printing its figures
-make test       # the tests: signoff run on every configuration in signoff/, then signoff/pending
+make array      # main job: the whole macro at the typical corner (about 40 CPU-minutes)
+make test       # the tests: own tests, signoff run on every configuration, signoff/pending
 ```
 
 `.ci/run` installs what is missing from Debian's packages, checks for the tools and runs
-`make test`. Each simulation's CPU time is printed from its ngspice log after the run.
+`make test`. The own tests (`tests/run.tcl`) check that every bench deck drives each input of the
+macro and hold the search monitor of the array benches to known answers; they print
+`N passed, N failed`. After sign-off, `make cpu-times` prints each simulation's CPU time and the
+sum for each bench. `make slice` and `make ripple` run those benches at one corner
+(`CORNER=slow`), and `make plots` redraws the plots in `doc/` (it needs matplotlib).
+
+CI_TIME_PARAGRAPH
 
 ## Tools
 
@@ -80,10 +85,11 @@ make test       # the tests: signoff run on every configuration in signoff/, the
 | `signoff` | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
 | ngspice (with XSPICE d_cosim and the Icarus bridge) | transistor-level benches |
 | Icarus Verilog | ctrl inside the benches through d_cosim |
-| Verilator | lint of ctrl; the logic bench (not built yet) |
+| Verilator | the logic bench (not built yet) |
 | KLayout, Magic, netgen | layout, DRC, extraction and LVS of mlrow (not built yet) |
 | OpenROAD | the stock flow on ctrl (not built yet) |
-| tclsh, make | netlist generators and the build |
+| tclsh, make | netlist generators, own tests and the build |
+| Python 3 with matplotlib | `make plots` only |
 
 The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -93,28 +99,22 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 |---|---|
 | `spice/` | one leaf block a file; `core.tcl` types out `core.sp` (whole array) and `slice.sp` |
 | `rtl/` | `ctrl.sv` |
-| `benches/` | ngspice decks, `array_tb.sv` (pattern driver and checker), `harness.tcl`, block benches in `blocks/` |
+| `benches/` | ngspice decks, `array_tb.sv` (pattern driver), `search_monitor.sv` (checker and delay measure), `harness.tcl`, block benches in `blocks/` |
 | `signoff/` | configuration, locked limits copy, `pending` |
-| `doc/` | design review table, design failures |
-| `tests/` | `cases/`, `fixtures/`, `faults/` (deliberate-bug patches) |
+| `doc/` | design review table, design failures, plots and `plots.py` |
+| `tests/` | `run.tcl` and the tests it runs, `cases/`, `faults/` (deliberate-bug patches) |
 
 ## Open items
 
 `signoff/pending` holds every open row with its reason; CI prints it after each run. In short:
 
-- The whole-macro rows (function at typical and at every corner, entries correct, search delay,
-  power): calibration failed in the one partial array run, and the array bench does not fit CI's
-  time yet.
-- The slice and ripple rows (matchline difference, ripple errors and cell flips, and the
-  project's own slice rows on decisions, kickback and search-line skew): the slice is far over
-  its CPU budget and is not in sign-off yet.
+- The slice rows (matchline difference, decisions, kickback, search-line skew): 11 of the 40
+  mismatch runs stall with "timestep too small" in the supply ramp, so their figures are
+  missing; the 29 that finish meet every limit.
+PENDING_EXTRA- The calibrated code reaches 15 at fast and fs, the end of the delay range; the corners and
+  mismatch are closed in the next step of the work.
 - The model, the logic bench in Icarus and Verilator, the reset test and the OpenROAD flow on
   ctrl, with their rows: not built yet.
 - The drawn mlrow with its analog configuration and extracted bench, the datasheet, the layout,
   model and logic faults, the drift, slice Monte Carlo and replica-open runs, the corner
-  crossings and the tests of the array bench's own measurements: not built yet.
-
-CI on a clean clone took 515 s of wall time on 8 cores with the macro benches out of sign-off
-(offset at 40 samples and dline, each at five corners, and the delay-line fault); its verdict is
-SIGNOFF OPEN. With the array and slice benches in, the first CI run had reached about a third
-of the array pattern after 50 minutes and was stopped.
+  crossings and the fast-slope offset case: not built yet.

@@ -139,5 +139,50 @@ schematic runs (`signoff sim`) unless an entry says otherwise.
 - Failed: the cosimulated decks ran 1.8 times slower than their transistor count suggested.
 - Cause: ngspice forces trtol from 7 to 1 for the whole circuit when any XSPICE `A` device is
   present.
-- Fix: `set xtrtol=4` in the configuration's ngspice start-up lines. The value was chosen by a
-  measured run at every corner (see the README for CPU times).
+- Fix: `set xtrtol=4` in the configuration's ngspice start-up lines. The array ran at every
+  corner with it. `xtrtol=7` stopped the slow array with "timestep too small" 1.3 ns after the
+  supply ramp and ran the slice only 8 % faster; trapezoidal integration ran the slice 20 %
+  faster but moved its matchline kickback figure from 5.9 to 8.8 mV, so gear stays.
+
+## The macro benches did not fit CI
+
+- Failed: with every macro bench in sign-off, a CI run on a clean clone was on course for about
+  115 minutes, against 120 allowed. The slice (40 mismatch runs) was 6 CPU-minutes a run and the
+  array 41 a corner, and `signoff` starts the 300 MHz run last, after every slice, offset and
+  ripple run.
+- Cause: the per-run cost of about 5,000 PSP transistors at some 30 time points a nanosecond, and
+  reset cycles simulated with the clock running.
+- Fix: the bench clock starts three cycles before reset may release (the macro sits in
+  precharge until then, as behind a PLL that is still locking), the step limit is 300 ps, the
+  node and current tolerances are 10 uV and 0.1 nA, and each run ends 2.5 cycles after its last
+  operation. On two mismatch samples of the slice no figure moved by more than 0.3 % and the run
+  took 15 % less. The CI time that remains is stated in the README.
+
+## What the whole macro showed that the block benches did not
+
+Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `doc/search.png`).
+
+- The sense amplifier judges a falling matchline well below VREF. At code 9 the replica
+  matchline was 38 mV below VREF when STROBE crossed half supply and still read match; at code
+  10 it was 72 mV below and read mismatch. The isolation switch lags the falling line, which the
+  offset bench's slow ramp cannot show. Calibration absorbs it, since the replica sees the same
+  lag, so it costs margin only where rows differ in slope.
+- The calibrated code sits at the top of the range at fast and fs (code 15, the earliest passing
+  code being 14), so the guard step is the last one there.
+- A full-match matchline dips from 1.22 to 1.06 V about 0.4 ns after the clock falls, when
+  STROBE falls and the isolated input gates reconnect to the line. This comes after the decision
+  and precharge restores the line, but it is kickback that the row bench never showed.
+- Supply power is 1.14 mW at fast and 1.10 mW at fs against 0.88 mW at typical; the limit is set
+  at typical only.
+
+## Mismatch runs of the slice stall in the supply ramp
+
+- Failed: in the CI run of 2026-12-25, 11 of the slice's 40 mismatch runs stopped with
+  "timestep too small" 0.44 to 1.57 ns into the run, while the supply ramped through about 0.4
+  to 0.8 V (typical 1, slow 1, fast 3, sf 3, fs 3). No run without mismatch stalled.
+- Cause: not found. ngspice records none. Run again for 6 ns from the failed samples' own decks:
+  ngspice's default solver in place of KLU failed too, and so did gmin at 1e-10; the default
+  node and current tolerances passed 2 of 3, a 100 ps step limit 9 of 11, and a 10 ns ramp 8 of
+  11 (the stall moved to the same fraction of the slower ramp, so it follows the supply level).
+- Fix: open. The rows that these runs feed stand in `signoff/pending` with the figures of the
+  runs that finished.
