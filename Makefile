@@ -41,9 +41,12 @@ CORNER ?= typical
 array: all
 	signoff sim -j 1 signoff/ottmatchline.toml array --corner $(CORNER)
 
-# SLICE AND RIPPLE AT ONE CORNER, WITHOUT MISMATCH
-slice ripple: all
-	signoff sim -j 1 signoff/ottmatchline.toml $@ --corner $(CORNER) --samples 0
+# SLICE AT ONE CORNER WITH TWO MISMATCH SAMPLES, RIPPLE AT ONE CORNER
+slice: all
+	signoff sim -j 2 signoff/ottmatchline.toml slice --corner $(CORNER) --samples 2
+
+ripple: all
+	signoff sim -j 1 signoff/ottmatchline.toml ripple --corner $(CORNER)
 
 # PLOTS OF AN ARRAY RUN IN doc/ (needs matplotlib), BY DEFAULT THE SIGN-OFF RUN AT TYPICAL
 PLOT_RUN ?= $(BUILD)/signoff/ottmatchline/spec/array/typical

@@ -71,7 +71,7 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - CI time.
      - medium
      - Per-bench CPU budgets; each run's CPU time printed.
-     - CI on a clean clone with every macro bench in sign-off: CI_TIME; each run's CPU time is printed
+     - CI on a clean clone with every macro bench in sign-off: 575 CPU-minutes, 116 minutes of wall time on 8 cores (the last 45 shared with another run), over the 90-minute aim and still open; each run's CPU time is printed
    * - R11
      - Binary-weighted starving currents gave steps from 17 to 275 ps.
      - high

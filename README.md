@@ -49,7 +49,7 @@ models. The whole-macro benches run ctrl in Icarus through ngspice's d_cosim.
 | sense-amplifier offset sigma, 40 samples | <= 15 mV | 11.1 (typical), 13.2 (slow), 10.4 (fast), 13.5 (sf), 10.2 (fs) | `offset`, schematic |
 | delay-line step ratio, max/min | <= 1.5 | 1.23 (typical), 1.15 (slow), 1.15 (fast), 1.23 (sf), 1.21 (fs) | `dline`, schematic |
 | delay-line code 15 | <= 1.4 ns | 0.94 (typical), 1.19 (slow), 0.80 (fast), 1.15 (sf), 0.90 (fs) | `dline`, schematic |
-| whole pattern at 300 MHz (stretch) | 0 errors | ARRAY300_TABLE | `array300`, schematic |
+| whole pattern at 300 MHz (stretch) | 0 errors | 0 over the 53 searches at typical (clock to match 1.49 ns, 1.32 mW) | `array300`, schematic |
 | model against transistors, search delay | <= 15 % | not built yet | `model` |
 
 The array bench takes its time reference from the clock source ahead of the bench's clock
@@ -57,8 +57,10 @@ buffer, and reads a falling match output at 30 % and a rising one at 70 % of the
 its delay figure is slightly pessimistic. `doc/calibration.png` and `doc/search.png` are drawn
 from the typical array run of the same CI run (`make plots`).
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The verdict is SIGNOFF OPEN
-while the items of `signoff/pending` stand.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. That CI run ended SIGNOFF
+FAIL, because the five slice rows fed by the stalled runs were not in `signoff/pending` yet; they
+are now, and the verdict stands at SIGNOFF OPEN while the items of `signoff/pending` stand.
+CI3_VERDICT
 
 ## Running it
 
@@ -73,10 +75,18 @@ make test       # the tests: own tests, signoff run on every configuration, sign
 `make test`. The own tests (`tests/run.tcl`) check that every bench deck drives each input of the
 macro and hold the search monitor of the array benches to known answers; they print
 `N passed, N failed`. After sign-off, `make cpu-times` prints each simulation's CPU time and the
-sum for each bench. `make slice` and `make ripple` run those benches at one corner
-(`CORNER=slow`), and `make plots` redraws the plots in `doc/` (it needs matplotlib).
+sum for each bench. `make slice` (two mismatch samples) and `make ripple` run those benches at one
+corner (`CORNER=slow`), and `make plots` redraws the plots in `doc/` (it needs matplotlib).
 
-CI_TIME_PARAGRAPH
+CI on a clean clone runs about 575 CPU-minutes of simulation (CI run of commit f481267): array
+192 (37 to 40 a corner), array300 53, slice 180 (40 runs, 4.7 to 7.3 each), ripple 65 (5 runs),
+offset 79 (200 runs), dline and its fault 13. On 8 cores that is 72 minutes if the runs were
+perfectly packed, but `signoff` starts the runs in the order of the rows, so the 300 MHz run
+starts after every slice, offset and ripple run and ends the job. That run
+took 116 minutes of wall time on 8 cores, of which the last 45 shared the machine with a second
+CI run, so about 100 minutes is expected unshared: over the 90 minutes aimed at, the
+specification's 30, and far over what a 2-core machine could finish in CI's 120 minutes. The
+item stands in `signoff/pending` as `ci_time`.
 
 ## Tools
 
@@ -111,7 +121,8 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 - The slice rows (matchline difference, decisions, kickback, search-line skew): 11 of the 40
   mismatch runs stall with "timestep too small" in the supply ramp, so their figures are
   missing; the 29 that finish meet every limit.
-PENDING_EXTRA- The calibrated code reaches 15 at fast and fs, the end of the delay range; the corners and
+- CI takes about 100 minutes on 8 cores, over the 90 aimed at (`ci_time`).
+- The calibrated code reaches 15 at fast and fs, the end of the delay range; the corners and
   mismatch are closed in the next step of the work.
 - The model, the logic bench in Icarus and Verilator, the reset test and the OpenROAD flow on
   ctrl, with their rows: not built yet.
