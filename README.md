@@ -60,7 +60,7 @@ from the typical array run of the same CI run (`make plots`).
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. That CI run ended SIGNOFF
 FAIL, because the five slice rows fed by the stalled runs were not in `signoff/pending` yet; they
 are now, and the verdict stands at SIGNOFF OPEN while the items of `signoff/pending` stand.
-CI3_VERDICT
+The CI run of commit 26e6597 on a clean clone, with those rows pending, had given the same array, slice, offset, ripple and dline figures when this was written; its 300 MHz run and the fault check had not finished, so its verdict is not known here.
 
 ## Running it
 
