@@ -1,12 +1,19 @@
 # ottmatchline build and checks
 
-PYTHON   ?= python3
-IVERILOG ?= iverilog
-BUILD    := build
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+IVERILOG   ?= iverilog
+BUILD      := build
 
-.PHONY: all netlists cosim array slice ripple unit-tests test cpu-times plots clean
+.PHONY: all netlists cosim layout array slice ripple row unit-tests test cpu-times plots clean
 
-all: netlists cosim
+all: netlists cosim layout
+
+# DRAWN ROWS: GDS AND LVS NETLISTS (layout/mlrow.mk), OWN RULE MEASURE (layout/rules.mk)
+layout: mlrow-gds lvs-netlists
+
+include layout/mlrow.mk
+include layout/rules.mk
 
 # GENERATED NETLISTS
 netlists: spice/core.sp benches/array_harness.inc
@@ -20,7 +27,7 @@ benches/array_harness.inc benches/slice_harness.inc: benches/harness.tcl spice/c
 # LOGIC FOR THE COSIMULATED BENCHES
 COSIM_SOURCES := rtl/ctrl.sv benches/search_monitor.sv benches/array_tb.sv
 
-cosim: $(BUILD)/sim/array_tb $(BUILD)/sim/slice_tb $(BUILD)/sim/ripple_tb
+cosim: $(BUILD)/sim/array_tb $(BUILD)/sim/slice_tb $(BUILD)/sim/ripple_tb $(BUILD)/sim/row_tb
 
 $(BUILD)/sim/array_tb: $(COSIM_SOURCES)
 	mkdir -p $(dir $@)
@@ -30,6 +37,11 @@ $(BUILD)/sim/array_tb: $(COSIM_SOURCES)
 $(BUILD)/sim/slice_tb: $(COSIM_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s array_tb -P array_tb.ROWS=2 -o $@ $^
+
+# the drawn row's bench: one-bit mismatches at every position of row 0, both polarities
+$(BUILD)/sim/row_tb: $(COSIM_SOURCES)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s array_tb -P array_tb.ROWS=2 -P array_tb.ROW_PATTERN=1 -o $@ $^
 
 $(BUILD)/sim/ripple_tb: $(COSIM_SOURCES)
 	mkdir -p $(dir $@)
@@ -48,6 +60,10 @@ slice: all
 ripple: all
 	signoff sim -j 1 signoff/ottmatchline.toml ripple --corner $(CORNER)
 
+# THE DRAWN ROWS, EXTRACTED, WITH THE PERIPHERY (runs/row.toml: outside sign-off until they pass)
+row: all
+	signoff sim -j 1 runs/row.toml row --corner $(CORNER)
+
 # PLOTS OF AN ARRAY RUN IN doc/ (needs matplotlib), BY DEFAULT THE SIGN-OFF RUN AT TYPICAL
 PLOT_RUN ?= $(BUILD)/signoff/ottmatchline/spec/array/typical
 
@@ -57,11 +73,15 @@ plots:
 # OWN TESTS: BENCH HARNESSES AND THE SEARCH MONITOR
 unit-tests: netlists
 	tclsh tests/run.tcl
+	$(PYTHON_EXE) tests/rules_test.py
 
 # OWN TESTS, SIGN-OFF OF EVERY CONFIGURATION, THEN THE OPEN ITEMS
 test: all
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
+	$(PYTHON_EXE) tests/rules_test.py || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
+	$(MAKE) --no-print-directory rules RULES_GDS=build/layout/mlrep.gds RULES_TOP=mlrep || status=1; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
 	done; \

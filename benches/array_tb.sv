@@ -6,7 +6,9 @@ module array_tb #(
     parameter real RESET_NS       = 44,  // VREF settles behind 2 kohm and 4 pF (5 RC) first
     parameter int CAL_CYCLES      = 30,  // after reset release; calibration takes 19
     parameter int RANDOM_SEARCHES = 8,
-    parameter int SLICE_PAIRS     = 1    // slice: full-match and one-bit-mismatch search pairs
+    parameter int SLICE_PAIRS     = 1,   // slice: full-match and one-bit-mismatch search pairs
+    parameter int FORCE_CODE      = -1,  // 0 to 15: cal_force with this code (drift runs); -1: unused
+    parameter bit ROW_PATTERN     = 0    // slice rows: one-bit mismatch at each position, both polarities
 ) (
     // ngspice's Icarus bridge stalls on some bits of ports wider than eight, so every port
     // here is eight bits or less
@@ -38,7 +40,7 @@ module array_tb #(
 
   ctrl u_ctrl (
       .clk, .rst_n, .we, .waddr, .wdata, .se, .key, .mask,
-      .cal_force(1'b0), .cal_code_in(4'd0), .rep_match,
+      .cal_force(FORCE_CODE >= 0), .cal_code_in((FORCE_CODE >= 0) ? 4'(FORCE_CODE) : 4'd0), .rep_match,
       .sel, .d, .k, .m, .code, .se_l, .we_l, .cal_done, .cal_code, .cal_fail
   );
 
@@ -104,7 +106,22 @@ module array_tb #(
   // and a bit-15 mismatch of the other, through SL and /D in the first and SLB and D in the second
   localparam logic [15:0] SLICE_WORD = 16'hA5C3;
 
-  initial if (ROWS == 2) begin
+  initial if (ROWS == 2 && ROW_PATTERN) begin
+    // row 0 holds the word and row 1 its complement, then the reverse, so that each bit of row 0
+    // mismatches once through SL and /D and once through SLB and D
+    for (int pass = 0; pass < 2; pass++) begin
+      logic [15:0] word;
+      word = (pass == 0) ? SLICE_WORD : ~SLICE_WORD;
+      add_write(0, ~word);
+      add_write(0, word);
+      add_write(1, ~word);
+      add_search(word, 16'h0000, 1'b0);
+      for (int position = 15; position >= 0; position--)
+        add_search(word ^ (16'h1 << position), 16'h0000, 1'b0);
+      for (int position = 15; position >= 0; position -= 5)
+        add_search(word ^ (16'h1 << position), 16'h1 << position, 1'b0);
+    end
+  end else if (ROWS == 2) begin
     for (int entry = 0; entry < 2; entry++) begin
       add_write(entry, ~(SLICE_WORD ^ (16'(entry) << 15)));
       add_write(entry, SLICE_WORD ^ (16'(entry) << 15));
@@ -231,6 +248,8 @@ module array_tb #(
       $display("t_search_ns = %.4f", u_monitor.t_search);
       $display("cal_code = %0d", cal_code);
       $display("cal_fail = %0d", cal_fail);
+      // forced: the strobe used this code throughout; cal_fail is then the replica's verdict on it
+      if (FORCE_CODE >= 0) $display("forced_code = %0d", FORCE_CODE);
     end
   end
 

@@ -40,6 +40,43 @@ proc macro_pin {name} {
     }
 }
 
+# BENCH SUPPLY: THE 1 NS RAMP FROM 0, WITH A CORNER EVERY startup_corner UNTIL startup_end
+# Every corner of a pwl is a breakpoint, and after each one ngspice restarts its step at a tenth of
+# the spacing, so 20 ps corners hold the step to 11 ps at most (4.5 ps on average) without changing
+# the waveform. The latches of the macro power up on their metastable point and leave it at the top
+# of the ramp with regeneration times of 20 to 60 ps; a step near that time blew Newton up (see
+# "Mismatch runs of the slice stall in the supply ramp" in doc/design-failures.md). In all 40
+# mismatch runs of the slice the last latch had left it by 2.5 ns (slow corner).
+set startup_corner 20e-12
+set startup_end 4e-9
+set ramp_time 1e-9
+
+proc bench_supply {} {
+    global startup_corner startup_end ramp_time
+    set points [list "0 0"]
+    set n [expr {int(round($startup_end / $startup_corner))}]
+    for {set i 1} {$i <= $n} {incr i} {
+        set t [expr {$i * $startup_corner}]
+        set ps [format %g [expr {$t * 1e12}]]
+        if {$t >= $ramp_time - 1e-15} {
+            lappend points "${ps}p {vdd}"
+        } else {
+            lappend points "${ps}p {vdd*[format %g [expr {$t / $ramp_time}]]}"
+        }
+    }
+    set lines {}
+    set line "Vbench vddb 0 pwl("
+    foreach p $points {
+        if {[string length "$line $p"] > 100} {
+            lappend lines $line
+            set line "+"
+        }
+        append line [expr {[string index $line end] eq "(" ? "" : " "}] $p
+    }
+    lappend lines "$line)"
+    return [join $lines "\n"]
+}
+
 proc harness {file top} {
     global root
     set ports [subckt_ports [file join $root spice $top.sp] $top]
@@ -71,7 +108,15 @@ proc harness {file top} {
     puts $out "* The macro, with the buffers between ctrl and its blocks, is fed from the deck's Vdd_src"
     puts $out "* through 1 ohm of rsil. The bench's own supply ramps with it, as at power-up."
     puts $out "Xrsup vdd_src vdd 0 rsil w=10u l=0.72u"
-    puts $out "Vbench vddb 0 pwl(0 0 1n {vdd})"
+    global startup_corner startup_end
+    set corner_ps [format %g [expr {$startup_corner * 1e12}]]
+    set end_ns [format %g [expr {$startup_end * 1e9}]]
+    puts $out "* Vbench's pwl is the same 0 to vdd ramp in 1 ns, with a corner every $corner_ps ps through the"
+    puts $out "* first $end_ns ns: each corner is a breakpoint, which holds ngspice's step near a quarter of the"
+    puts $out "* spacing while the macro's latches leave the metastable point they power up on (regeneration"
+    puts $out "* times 20 to 60 ps). A step near that time made Newton's update blow up and stopped mismatch"
+    puts $out "* runs in the ramp."
+    puts $out [bench_supply]
     puts $out ""
     puts $out "* CLOCK"
     puts $out "* It starts once the supplies are up, as a clock from a PLL does, and three cycles before"

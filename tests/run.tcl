@@ -52,6 +52,7 @@ foreach {deck want message} {
     benches/array300.sp                   0 {drives every input port of Xcore \(core\)}
     benches/slice.sp                      0 {drives every input port of Xcore \(slice\)}
     benches/ripple.sp                     0 {drives every input port of Xcore \(slice\)}
+    benches/row.sp                        0 {drives every input port of Xcore \(slice\)}
     tests/cases/harness_driven.sp         0 {drives every input port of Xdut}
     tests/cases/harness_undriven.sp       1 {leaves 1 ports of Xdut \(pair\) undriven: B \(B\)$}
     tests/cases/harness_input_only.sp     1 {leaves 1 ports of Xdut \(pair\) undriven: B \(B\)$}

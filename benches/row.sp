@@ -1,0 +1,29 @@
+ottmatchline row: the drawn row and replica with the periphery, calibration, one-bit mismatches at every position
+.param period=5n
+.options klu vntol=1e-5 abstol=1e-10
+.model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/row_tb"]
+.include $ROOT/spice/mlrow.sp
+.include $ROOT/spice/mlrep.sp
+.include $ROOT/spice/slice.sp
+.include $ROOT/spice/phase.sp
+.include $ROOT/spice/dline.sp
+.include $ROOT/spice/sldrv.sp
+.include $ROOT/spice/wrdrv.sp
+.include $ROOT/spice/wldrv.sp
+.include $ROOT/spice/colload.sp
+.include $ROOT/benches/slice_harness.inc
+
+* SUPPLY RAMP FROM 0, AS AT POWER-UP
+Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
+.csparam supply={vdd}
+
+.save v(VREF) v(xcore.strobe) v(xcore.eval_s) v(xcore.sl0) v(xcore.slb0) v(MATCH0) v(MATCH1)
+.save v(xcore.xr0.ml) v(xcore.xr1.ml) v(xcore.xrep.ml) v(REP_MATCH)
+* reset 44 ns, calibration 19 cycles, 48 operations, the check 2.5 cycles later
+.tran 20p {44n + 72*period} 0 300p
+
+.control
+run
+rusage time
+.endc
+.end

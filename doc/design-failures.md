@@ -178,11 +178,79 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
 ## Mismatch runs of the slice stall in the supply ramp
 
 - Failed: in the CI run of 2026-12-25, 11 of the slice's 40 mismatch runs stopped with
-  "timestep too small" 0.44 to 1.57 ns into the run, while the supply ramped through about 0.4
-  to 0.8 V (typical 1, slow 1, fast 3, sf 3, fs 3). No run without mismatch stalled.
-- Cause: not found. ngspice records none. Run again for 6 ns from the failed samples' own decks:
-  ngspice's default solver in place of KLU failed too, and so did gmin at 1e-10; the default
-  node and current tolerances passed 2 of 3, a 100 ps step limit 9 of 11, and a 10 ns ramp 8 of
-  11 (the stall moved to the same fraction of the slower ramp, so it follows the supply level).
-- Fix: open. The rows that these runs feed stand in `signoff/pending` with the figures of the
-  runs that finished.
+  "timestep too small" 0.44 to 1.57 ns into the run, while the supply ramped. Other solvers,
+  gmin, tolerances, a 100 ps step limit and a 10 ns ramp each moved where the steps fell and
+  passed some of the 11, none all.
+- Cause: the macro's latches (the cells, and the SR latches of the 17 sense amplifiers) power up
+  on their metastable point and leave it near the top of the ramp with regeneration times of 20
+  to 60 ps. ngspice took 40 to 150 ps steps there. A Gear step close to a latch's regeneration
+  time multiplies its imbalance without bound, and the Newton update drove a junction of a
+  sense-amplifier transistor to megavolts, where the kit's JUNCAP code took the square root of a
+  negative number. ngspice evaluates OSDI models at the last Newton iterate, so the NaN came back
+  on every retry down to 3.75e-22 s ("cause unrecorded"). Without mismatch the latches stay
+  exactly balanced and nothing is amplified. It was found by trapping the first invalid
+  floating-point operation under gdb; the failing device was a different mlsa transistor in each
+  sample.
+- Fix: the bench supply keeps its 1 ns ramp but has a pwl corner every 20 ps through the first
+  4 ns (benches/harness.tcl). Each corner is a breakpoint, which holds the step to 11 ps at most
+  while the latches resolve; the last one resolved by 2.5 ns in all 40 slice samples. All 40
+  samples then ran their first 6 ns, the typical figures moved by 0.06 % at most, and a run costs
+  about 27 s more.
+
+## The drawn row's wiring is far above the schematic's estimates
+
+- Failed: the first drawing of mlrow set the row pitch with a sense amplifier 19.39 um tall
+  against a 12.25 um cell, and its extraction gave ML 26.3 fF against the 10 fF estimate, WL 22
+  against 10 fF, and about 90 fF of BL and 70 fF of SL a column against 9 fF.
+- Cause: the layout script routes every terminal to a channel track (one Metal3 track a net a
+  channel gave the sense amplifier 34 tracks), and in the cell the bit lines' Metal4 columns ran
+  beside q, qb and the neighbour's BLB at minimum space.
+- Fix, in part: the sense amplifier's nets are cut into pieces joined through Metal4 to a Metal5
+  line or a rail (14 tracks, 10.9 um, under the cell), the pairs' Metal5 lines nested as mirror
+  images with the input gates in the middle, no line beside the matchline's, and the replica row
+  drawn by the same script. The row is 104.21 x 11.83 um; extraction gives ML 27.8 fF, BL 5.2 fF
+  and SL 3.3 fF a row, WL 21.6 fF, and 15 to 17 fF on the sense amplifier's on, op, sd and sb.
+  A trial that reordered the cell's columns cut BL to 3.2 fF a row and its coupling to q from 2.7
+  to 0.3 fF, but raised SLB to 4.4 fF and the q to qb coupling to 4.3 fF, and made the cell
+  0.42 um taller; it was not taken. Moving devices and lines within the router moved the sense
+  amplifier's nets by 1 to 2 fF only. Open: a sense amplifier wired locally on Metal1 and Metal2
+  with shared diffusion, and a matchline structure in the cell that carries less than 15 fF.
+
+## The extracted row misses the corners
+
+- Failed: the slice with both rows extracted and the present delay line calibrated to code 15
+  with cal_fail at typical, slow, fast and fs, and to 14 at sf; clock to match reached 3.19 ns at
+  slow (limit 3 ns). The searches still read right (0 errors, matchline difference at least
+  509 mV). Runs: slice without mismatch on 2026-12-25, rows extracted by `signoff` (Magic),
+  build/exp6.
+- Cause: the matchline carries 1.5 times the capacitance it had in the schematic, and the sense
+  amplifier's internal nodes carry 8 to 17 fF of wire, so the replica crosses VREF later than
+  code 15 and the decision takes longer.
+- Fix: open. The macro benches keep the schematic rows with the 10 fF matchline estimate until
+  the row meets the corners; that is the listed item mlrow_extracted_bench.
+
+## A delay line that tracks the matchline swing
+
+- Failed: the calibrated code sits at 15 at fast and fs (the earliest passing code 14) and at 8
+  at sf, because the matchline must fall by VDD - VREF (0.24 V at 1.08 V, 0.56 V at 1.32 V)
+  while the delay line's inverter trips at a fixed fraction of the supply, so it speeds up with
+  the supply just where the matchline needs longer.
+- Attempt 1: the starving transistor's gate on VREF instead of VDD. The delay over the range
+  moved from 0.75 to 0.81 of its slow value at fast, far from what the matchline needs (1.25
+  times longer at fs than at sf).
+- Attempt 2: the restoring inverter replaced by a comparator of the starved node against VREF
+  (NMOS pair with a PMOS mirror, tail on IN), so that the delay line's swing is the matchline's.
+  With the starving device at 1.2 um the calibrated codes were 12, 14, 11 and 14 at typical,
+  slow, sf and fs (a spread of 3 codes against 7); at 0.8 um 9, 11 and 8 at typical, slow and sf
+  (slice without mismatch, schematic rows, build/exp2 and build/exp3). But 6 of 12 such runs at
+  the corners stopped with "timestep too small" in the middle of calibration, each while the
+  comparator switched.
+- Attempt 3: the same with 8 fF of MOS load on the comparator's two nodes and the starving
+  device at 0.5 um, which carried the one stalled deck through. With the extracted rows it
+  calibrated to codes 9, 10 and 9 at typical, slow and sf with no cal_fail (build/exp7), so the
+  tracking holds on the drawn row. But the loads added 0.25 ns to every code (code 0 at 0.59 ns,
+  code 15 at 1.5 to 1.9 ns, over the delay line's own 1.4 ns bound), clock to match reached
+  3.27 ns at slow, and the runs at fast and fs stopped in calibration.
+- Fix: open. The comparator tracks the swing, but its switching meets the same Newton runaway as
+  the latches at power-up. It needs a form that ngspice follows, or a step limit over the strobe
+  window, before it can replace the inverter.
