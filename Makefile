@@ -104,3 +104,6 @@ cpu-times:
 
 clean:
 	rm -rf $(BUILD)
+
+# RUNS OUTSIDE CI (crossings, drift, replica-open, slice-mc)
+include runs/runs.mk
