@@ -98,20 +98,8 @@ def main():
     lines = runlib.table(header, rows)
     if status != 0:
         errors.append(f"signoff sim exited with {status}")
-    lines += [f"- {error}" for error in errors]
-    print("\n".join(lines))
-    ok = not failures and not errors
-    verdict = "PASS" if ok else f"FAIL ({', '.join(failures) or 'see errors'})"
-    print(f"crossings: {verdict}")
-    if args.record:
-        try:
-            netlists = runlib.netlists_of(output)
-        except runlib.RunError as error:
-            netlists = str(error)
-            ok = False
-        runlib.record("make crossings (design review S4)", command, ", ".join(corners), netlists,
-                      lines, verdict)
-    sys.exit(0 if ok else 1)
+    sys.exit(runlib.conclude("crossings", "make crossings (design review S4)", command,
+                             ", ".join(corners), output, lines, failures, errors, args.record))
 
 
 if __name__ == "__main__":

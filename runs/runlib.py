@@ -149,6 +149,22 @@ def record(title, command, corners, netlists, lines, verdict):
     print(f"recorded in {RECORD_FILE.relative_to(ROOT)}")
 
 
+def conclude(name, title, command, corners, output, lines, failing, errors, record_it):
+    """Print the result and its verdict, append the record if asked; return the exit status."""
+    lines = lines + [f"- {error}" for error in errors]
+    print("\n".join(lines))
+    ok = not failing and not errors
+    verdict = "PASS" if ok else f"FAIL ({', '.join(failing) or 'see errors'})"
+    print(f"{name}: {verdict}")
+    if record_it:
+        try:
+            netlists = netlists_of(output)
+        except RunError as error:
+            netlists, ok, verdict = str(error), False, "FAIL"
+        record(title, command, corners, netlists, lines, verdict)
+    return 0 if ok else 1
+
+
 def spec_limits(config="signoff/ottmatchline.toml"):
     """Each [[spec]] row of a configuration and the files it includes: name -> (figure, min, max)."""
     rows = {}

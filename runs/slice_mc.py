@@ -94,20 +94,9 @@ def main():
     lines = runlib.table(header, rows)
     lines.append(f"- ml_difference limit: at least {ml_min} mV; the replica's own margin is not "
                  "printed by benches/slice.sp.")
-    lines += [f"- {error}" for error in errors]
-    print("\n".join(lines))
-    ok = not failing and not errors
-    verdict = "PASS" if ok else f"FAIL ({', '.join(failing) or 'see errors'})"
-    print(f"slice-mc: {verdict}")
-    if args.record:
-        try:
-            netlists = runlib.netlists_of(output)
-        except runlib.RunError as error:
-            netlists, ok, verdict = str(error), False, "FAIL"
-        runlib.record(f"make slice-mc SAMPLES={args.samples} (design review R5)", command,
-                      ", ".join(corners), netlists, lines, verdict)
-    sys.exit(0 if ok else 1)
-
+    sys.exit(runlib.conclude("slice-mc", f"make slice-mc SAMPLES={args.samples} (design review R5)",
+                             command, ", ".join(corners), output, lines, failing, errors,
+                             args.record))
 
 if __name__ == "__main__":
     main()
