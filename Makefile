@@ -70,7 +70,7 @@ PLOT_RUN ?= $(BUILD)/signoff/ottmatchline/spec/array/typical
 plots:
 	$(PYTHON) doc/plots.py $(PLOT_RUN) doc
 
-# OWN TESTS: BENCH HARNESSES AND THE SEARCH MONITOR
+# OWN TESTS: BENCH HARNESSES, THE SEARCH MONITOR AND THE LAYOUT-RULE MEASURE
 unit-tests: netlists
 	tclsh tests/run.tcl
 	$(PYTHON_EXE) tests/rules_test.py

@@ -88,14 +88,16 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
        margin, and no bench calibrates at one end and searches at the other.
      - high
      - A slice run calibrating at one end of supply and temperature and searching at the other.
-     - not built yet (``drift_run``)
+     - ``make drift`` at tt with 2 mismatch samples: calibrated at 1.08 V, 0 C, VREF 0.84 V (codes 8
+       and 7) and searched at 1.32 V, 85 C, VREF 0.76 V with the code forced, and the reverse (code
+       15): 0 search errors, matchline difference at least 775 mV (``doc/runs.md``); ss and ff not run
    * - S2
      - With the search-line device next to the matchline, a full unmasked match after writing
        the complement shares discharged internal nodes onto the matchline.
      - high
      - The data-gated device sits next to the matchline, the search-line device next to VSS;
        array and slice write the complement, then the word, then search it unmasked.
-     - array at five corners: the unmasked full matches of entries 0 and 1 straight after their complements read match at every corner; slice likewise in the 29 runs that finished
+     - array at five corners: the unmasked full matches of entries 0 and 1 straight after their complements read match at every corner; slice likewise in all 40 mismatch runs
    * - S3
      - An asynchronous reset during a user write switches the muxes while the latches close and
        can write a mixed word or a transient address.
@@ -108,12 +110,17 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
        crossing, and saturation hides the lost guard step.
      - high
      - ``cal_fail`` is set when the earliest passing code is 15; range checked at that crossing.
-     - ctrl change made; the crossing run is not built yet (``corner_crossings``)
+     - ``make crossings``: at ss, 1.32 V, 85 C, VREF 0.76 V the calibration saturates and reports
+       cal_fail, as the case foresaw, with the searches still right at code 15; the range itself is
+       open (``corner_crossings``, ``calibration_range``)
    * - S5
      - No bench holds the extracted row to the function, delay and 300 MHz limits.
      - high
      - A bench with the extracted row, real periphery and the replica at the same loads.
-     - not built yet (``mlrow_extracted_bench``)
+     - mlrow and mlrep drawn, DRC clean and LVS matched; ``benches/row.sp`` (``make row``) on both
+       extracted rows at typical read all 42 searches right but calibrated to code 15 with
+       cal_fail, and the slice on them reached 3.19 ns clock to match at slow, so the macro
+       benches stay on the schematic rows (``mlrow_extracted_bench``, ``mlrow:spec:row_function``)
    * - C1
      - The harness generator mapped buffer names with ``string map {we WE_L se SE_L}``, so the
        select outputs became ``SE_LL0`` to ``SE_LL16`` and the core's ``SEL0`` to ``SEL16`` floated.

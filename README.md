@@ -32,35 +32,43 @@ and temperature. The macro runs from 1.08 to 1.32 V and 0 to 85 C.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout exists yet), simulated by
-`signoff run` in the CI run of 2026-12-25 on a clean clone (commit f481267), with the kit's corner
-models. The whole-macro benches run ctrl in Icarus through ngspice's d_cosim.
+The macro's figures come from the schematic netlists, simulated by `signoff run` in the CI run of
+2026-12-25 on a clean clone (commit 5c5499d), with the kit's corner models. The whole-macro
+benches run ctrl in Icarus through ngspice's d_cosim. The drawn rows (mlrow and the replica mlrep)
+are judged in `signoff/mlrow.toml` in the same run; the macro benches do not simulate their
+extraction yet (see the open items).
 
 | figure | limit | result | bench, source |
 |---|---|---|---|
 | whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | 0 at typical, slow, fast, sf and fs | `array`, schematic |
 | entries correct: one-bit mismatch at every position, full match, masked bits | 0 errors | 0 at every corner | `array`, schematic |
-| clock to slowest match output | <= 3 ns | 1.49 (typical), 2.02 (slow), 1.41 (fast), 1.64 (sf), 1.63 (fs) | `array`, schematic |
-| supply power, 200 MHz, random keys | <= 1 mW at typical | 0.876 (typical); 0.68 to 1.14 at the other corners | `array`, schematic |
-| calibrated code | (3 to 12 aimed) | 11 (typical), 10 (slow), 15 (fast), 8 (sf), 15 (fs) | `array`, schematic |
-| matchline difference at the strobe, 8 mismatch samples a corner | >= 150 mV | at least 828 (typical), 565 (slow), 1189 (fast), 533 (sf), 1202 (fs) in the 29 runs that finished; 11 runs stalled in the supply ramp, so the row is open | `slice`, schematic |
-| slice decisions, kickback and search-line skew under mismatch | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 1.33 mV on VREF, 6.6 mV on a full-match matchline and 5.5 ps, in the same 29 runs | `slice`, schematic |
+| clock to slowest match output | <= 3 ns | 1.49 (typical), 1.98 (slow), 1.41 (fast), 1.64 (sf), 1.63 (fs) | `array`, schematic |
+| supply power, 200 MHz, random keys | <= 1 mW at typical | 0.876 (typical); 0.68 (slow), 1.14 (fast), 0.70 (sf), 1.10 (fs) | `array`, schematic |
+| calibrated code | (3 to 12 aimed) | 11 (typical), 9 (slow), 15 (fast), 8 (sf), 15 (fs) | `array`, schematic |
+| matchline difference at the strobe, 8 mismatch samples a corner | >= 150 mV | at least 828 (typical), 565 (slow), 1189 (fast), 533 (sf), 1201 (fs) | `slice`, schematic |
+| slice decisions, kickback and search-line skew under mismatch | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 1.33 mV on VREF, 6.6 mV on a full-match matchline and 5.5 ps, in all 40 runs | `slice`, schematic |
 | search errors and cell flips under 100 mV ripple | 0 | 0 errors over 22 searches and 0 flips at typical, slow, fast, sf and fs | `ripple`, schematic |
 | sense-amplifier offset sigma, 40 samples | <= 15 mV | 11.1 (typical), 13.2 (slow), 10.4 (fast), 13.5 (sf), 10.2 (fs) | `offset`, schematic |
+| dynamic threshold: matchline against VREF at the first strobe that reads a one-bit mismatch (data row, replica) | >= -150 mV | -103, -41 (typical); -59, -25 (slow); -81, -30 (fast); -43, -19 (sf); -121, -43 (fs) | `dynamic`, schematic |
 | delay-line step ratio, max/min | <= 1.5 | 1.23 (typical), 1.15 (slow), 1.15 (fast), 1.23 (sf), 1.21 (fs) | `dline`, schematic |
 | delay-line code 15 | <= 1.4 ns | 0.94 (typical), 1.19 (slow), 0.80 (fast), 1.15 (sf), 0.90 (fs) | `dline`, schematic |
 | whole pattern at 300 MHz (stretch) | 0 errors | 0 over the 53 searches at typical (clock to match 1.49 ns, 1.32 mW) | `array300`, schematic |
+| drawn rows mlrow and mlrep: kit DRC, LVS | 0 errors, match | 0 errors; 193 devices and 71 ports match in each; 104.21 x 11.83 um (1232 um2) | `signoff/mlrow.toml`, drawn |
+| LU.b and the space beside wide lines (own measure) | 0 | 0 on both rows (TopMetal2 not drawn, so its rule is not judged) | `make rules`, drawn |
+| the drawn row with the periphery after calibration | 0 errors | 1 at typical: 42 searches right, but code 15 with cal_fail (not in sign-off yet) | `make row`, extracted |
 | model against transistors, search delay | <= 15 % | not built yet | `model` |
 
 The array bench takes its time reference from the clock source ahead of the bench's clock
 buffer, and reads a falling match output at 30 % and a rising one at 70 % of the supply, so
 its delay figure is slightly pessimistic. `doc/calibration.png` and `doc/search.png` are drawn
-from the typical array run of the same CI run (`make plots`).
+from the typical array run of an earlier CI run (commit f481267), whose typical figures are the
+same as this run's. `doc/mlrow_layout.png` shows the end of the
+drawn row with the sense amplifier. The data row's slope at the strobe is 3.9 to 4.8 times the
+replica's, so the sense amplifier reads the data row's mismatch further below VREF; the dynamic
+threshold stays within the specification's 150 mV of matchline difference at every corner.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. That CI run ended SIGNOFF
-FAIL, because the five slice rows fed by the stalled runs were not in `signoff/pending` yet; they
-are now, and the verdict stands at SIGNOFF OPEN while the items of `signoff/pending` stand.
-The CI run of commit 26e6597 on a clean clone, with those rows pending, had given the same array, slice, offset, ripple and dline figures when this was written; its 300 MHz run and the fault check had not finished, so its verdict is not known here.
+OPEN for both configurations, with exit 0: every failing item stands in `signoff/pending`.
 
 ## Running it
 
@@ -71,35 +79,43 @@ make array      # main job: the whole macro at the typical corner (about 40 CPU-
 make test       # the tests: own tests, signoff run on every configuration, signoff/pending
 ```
 
-`.ci/run` installs what is missing from Debian's packages, checks for the tools and runs
-`make test`. The own tests (`tests/run.tcl`) check that every bench deck drives each input of the
-macro and hold the search monitor of the array benches to known answers; they print
-`N passed, N failed`. After sign-off, `make cpu-times` prints each simulation's CPU time and the
-sum for each bench. `make slice` (two mismatch samples) and `make ripple` run those benches at one
-corner (`CORNER=slow`), and `make plots` redraws the plots in `doc/` (it needs matplotlib).
+`.ci/run` installs what is missing from Debian's packages, checks for the tools, for a Python
+with KLayout's module (`PYTHON_EXE`) and for the kit, and runs `make test`. The own tests
+(`tests/run.tcl`) check that every bench deck drives each input of the macro and hold the search
+monitor of the array benches to known answers; `tests/rules_test.py` holds the own layout-rule
+measure to 32 drawn cases and 7 refusals. Both print `N passed, N failed`. `make test` then
+measures LU.b and the wide-line space on both drawn rows (`make rules`) and runs `signoff run` on
+`signoff/ottmatchline.toml` (the macro's benches) and `signoff/mlrow.toml` (the drawn rows).
+After sign-off, `make cpu-times` prints each simulation's CPU time and the sum for each bench.
 
-CI on a clean clone runs about 575 CPU-minutes of simulation (CI run of commit f481267): array
-192 (37 to 40 a corner), array300 53, slice 180 (40 runs, 4.7 to 7.3 each), ripple 65 (5 runs),
-offset 79 (200 runs), dline and its fault 13. On 8 cores that is 72 minutes if the runs were
-perfectly packed, but `signoff` starts the runs in the order of the rows, so the 300 MHz run
-starts after every slice, offset and ripple run and ends the job. That run
-took 116 minutes of wall time on 8 cores, of which the last 45 shared the machine with a second
-CI run, so about 100 minutes is expected unshared: over the 90 minutes aimed at, the
-specification's 30, and far over what a 2-core machine could finish in CI's 120 minutes. The
-item stands in `signoff/pending` as `ci_time`.
+Other targets: `make slice` (two mismatch samples) and `make ripple` at one corner
+(`CORNER=slow`); `make row`, the drawn rows extracted with the periphery; `make lvs-kit`, the
+kit's own KLayout LVS on both rows; `make mlrow-png`, the layout picture; `make plots` (needs
+matplotlib). The runs too long for CI are `make crossings`, `make drift`, `make replica-open`
+and `make slice-mc`; `RECORD=1` appends their result to `doc/runs.md`.
+
+The CI run of commit 5c5499d on a clean clone took 125 minutes of wall time on 8 cores, while two
+more simulations of the runs outside CI shared the machine for most of it; its simulations
+summed to about 785 CPU-minutes under that load (array 266, array300 40, slice 332 for 40 runs,
+ripple 64, offset 69 for 200 runs, dline and its fault 7, dynamic about 7: ngspice's time line
+counts only the last of its 13 transients). Unshared, about 105 minutes is expected: over the 90
+minutes aimed at, the specification's 30, and what a 2-core machine could finish in CI's 120
+minutes. `signoff` starts the 300 MHz run after every other run, so it ends the job. The item
+stands in `signoff/pending` as `ci_time`.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
+| `signoff` | the project's sign-off: runs every bench at every corner, judges DRC, LVS and extraction of the drawn rows, and holds each figure to the specification |
 | ngspice (with XSPICE d_cosim and the Icarus bridge) | transistor-level benches |
 | Icarus Verilog | ctrl inside the benches through d_cosim |
 | Verilator | the logic bench (not built yet) |
-| KLayout, Magic, netgen | layout, DRC, extraction and LVS of mlrow (not built yet) |
+| KLayout (and its Python module) | drawing the rows from the kit's PCells, the kit's DRC and LVS decks, the own rule measure |
+| Magic, netgen | extraction and LVS of the drawn rows, inside `signoff` |
 | OpenROAD | the stock flow on ctrl (not built yet) |
 | tclsh, make | netlist generators, own tests and the build |
-| Python 3 with matplotlib | `make plots` only |
+| Python 3 | the scripts of the runs outside CI; with matplotlib, `make plots` |
 
 The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -110,22 +126,31 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 | `spice/` | one leaf block a file; `core.tcl` types out `core.sp` (whole array) and `slice.sp` |
 | `rtl/` | `ctrl.sv` |
 | `benches/` | ngspice decks, `array_tb.sv` (pattern driver), `search_monitor.sv` (checker and delay measure), `harness.tcl`, block benches in `blocks/` |
-| `signoff/` | configuration, locked limits copy, `pending` |
-| `doc/` | design review table, design failures, plots and `plots.py` |
-| `tests/` | `run.tcl` and the tests it runs, `cases/`, `faults/` (deliberate-bug patches) |
+| `layout/` | `mlrow.py` (draws mlrow and mlrep), `rules.py` (LU.b and wide-line space), their make files |
+| `runs/` | configurations and scripts of the runs outside CI |
+| `signoff/` | configurations, locked limits copies, `pending` |
+| `doc/` | design review table, design failures, records of the runs outside CI, plots and `plots.py` |
+| `tests/` | `run.tcl`, `rules_test.py` and the tests they run, `cases/`, `faults/` (deliberate-bug patches) |
 
 ## Open items
 
 `signoff/pending` holds every open row with its reason; CI prints it after each run. In short:
 
-- The slice rows (matchline difference, decisions, kickback, search-line skew): 11 of the 40
-  mismatch runs stall with "timestep too small" in the supply ramp, so their figures are
-  missing; the 29 that finish meet every limit.
-- CI takes about 100 minutes on 8 cores, over the 90 aimed at (`ci_time`).
-- The calibrated code reaches 15 at fast and fs, the end of the delay range; the corners and
-  mismatch are closed in the next step of the work.
+- The drawn rows are DRC clean and LVS matched, but their extracted wiring (matchline 27.8 fF
+  against the 10 fF estimate, 8 to 17 fF on the sense amplifier's inner nodes) makes the
+  calibration saturate with cal_fail and clock to match reach 3.19 ns at slow. The macro benches
+  therefore still simulate the schematic rows (`mlrow_extracted_bench`), and the drawn row's own
+  row, `row_function`, is open with its bench built (`make row`).
+- The calibrated code is 14 or 15 at fast and fs, and cal_fail shows in some of their mismatch
+  samples (`calibration_range`); the corner crossings at 1.32 V fail the same way
+  (`corner_crossings`). A delay line that tracks the matchline swing is recorded in
+  `doc/design-failures.md`, with three attempts.
+- The kit's KLayout DRC deck misses part of LU.b and the space between two wide lines, and its
+  LVS deck counts the tap cells as devices; both are `tool:` rows, with the own measure and
+  Magic/netgen standing in.
+- CI takes longer than aimed at (`ci_time`).
 - The model, the logic bench in Icarus and Verilator, the reset test and the OpenROAD flow on
-  ctrl, with their rows: not built yet.
-- The drawn mlrow with its analog configuration and extracted bench, the datasheet, the layout,
-  model and logic faults, the drift, slice Monte Carlo and replica-open runs, the corner
-  crossings and the fast-slope offset case: not built yet.
+  ctrl, with their rows, the datasheet, the model and logic faults: not built yet.
+- The runs outside CI are recorded in `doc/runs.md`: replica-open passes (cal_fail = 1), drift
+  passes at tt with 2 samples, the crossings fail as above, and slice-mc has run with 2 samples
+  only; its 100-sample record is open (`slice_mc`).

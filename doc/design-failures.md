@@ -254,3 +254,18 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
 - Fix: open. The comparator tracks the swing, but its switching meets the same Newton runaway as
   the latches at power-up. It needs a form that ngspice follows, or a step limit over the strobe
   window, before it can replace the inverter.
+
+## The corner crossings
+
+- Failed: `make crossings` (doc/runs.md, 2026-12-25) calibrated to code 15 with cal_fail at
+  slow process, 1.32 V, 85 C, VREF 0.76 V, and at fast process, 1.32 V, 85 C with resistors and
+  capacitors at their worst case; fast process at 1.08 V and 85 C passed at code 6. The searches
+  read right at code 15 in both failing corners. The slice at slow process, 1.32 V, 0 C and at
+  slow process, 1.08 V, 0 C with best-case passives stopped with "timestep too small" in the
+  middle of calibration (118 and 75 ns), with no mismatch.
+- Cause: the delay line's range ends before the replica crosses when the matchline must fall
+  0.56 V (design review S4); calibration then reports cal_fail, as it must. The stops are the
+  Newton runaway of a fast regenerating node, seen so far at power-up; they show that it is not
+  confined to the supply ramp.
+- Fix: open, with the calibration range (a delay line that tracks the matchline swing) and a
+  guard against the runaway over the strobe window.

@@ -24,3 +24,63 @@ Figures below come from the schematics unless a record says otherwise (each reco
 `signoff sim` on the netlists it used).
 
 ---
+## 2026-12-25 15:18 UTC: make replica-open (design review R8)
+
+- Command: `signoff sim -j 2 --samples 0 --out build/runs/replica_open/sim runs/replica_open.toml replica_open --corner typical`
+- Commit at the start: 5c5499d
+- Corner(s): typical
+- Netlists, as signoff sim said: Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_1, sg13g2_buf_2, phase, dline and 7 more; runs in build/runs/replica_open/sim/spec
+- Verdict: **PASS**
+
+- replica_open cal_fail = 1 PASS
+- replica_open search_errors = 0 at code 15 PASS
+- replica_open errors = 1 (array_tb counts cal_fail as one), ml_diff_mv = 1065.5, t_search_ns = 1.680
+
+## 2026-12-25 15:40 UTC: make crossings (design review S4)
+
+- Command: `signoff sim -j 2 --samples 0 --out build/runs/crossings runs/crossings.toml slice dline --corner x_ss_hv_cold,x_ss_hv_hot,x_ff_lv_hot,x_ss_cold_bcs,x_ff_hot_wcs`
+- Commit at the start: 5c5499d with uncommitted changes (diff sha1 37479cbfa3) to doc/runs.md; at the end: 5c5499d with uncommitted changes (diff sha1 2dd71ca3e9) to doc/design_review.rst, doc/runs.md, signoff/pending (the tree changed during the runs)
+- Corner(s): x_ss_hv_cold, x_ss_hv_hot, x_ff_lv_hot, x_ss_cold_bcs, x_ff_hot_wcs
+- Netlists, as signoff sim said: Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_1, sg13g2_buf_2, phase, dline and 7 more; runs in build/runs/crossings/spec
+- Verdict: **FAIL (x_ss_hv_cold, x_ss_hv_hot, x_ss_cold_bcs, x_ff_hot_wcs)**
+
+| corner | where | cal_code | cal_fail | search_errors | errors | ml_diff_mv | t_search_ns | dline range ns | step ratio | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| x_ss_hv_cold | ss 1.32 V 0 C VREF 0.76 res/cap typ/typ | - | - | - | - | - | - | 0.218 to 0.833 | 1.24 | FAIL: run missing or incomplete |
+| x_ss_hv_hot | ss 1.32 V 85 C VREF 0.76 res/cap typ/typ | 15 | 1 | 0 | 1 | 1201.7 | 1.892 | 0.246 to 1.041 | 1.26 | FAIL: cal_fail = 1 (code 15, saturated); search_errors = 0, errors = 1 |
+| x_ff_lv_hot | ff 1.08 V 85 C VREF 0.84 res/cap typ/typ | 6 | 0 | 0 | 0 | 566.2 | 1.296 | 0.253 to 1.105 | 1.16 | PASS |
+| x_ss_cold_bcs | ss 1.08 V 0 C VREF 0.84 res/cap bcs/bcs | - | - | - | - | - | - | 0.360 to 1.193 | 1.15 | FAIL: run missing or incomplete |
+| x_ff_hot_wcs | ff 1.32 V 85 C VREF 0.76 res/cap wcs/wcs | 15 | 1 | 0 | 1 | 1191.5 | 1.410 | 0.177 to 0.802 | 1.16 | FAIL: cal_fail = 1 (code 15, saturated); search_errors = 0, errors = 1 |
+- slice at x_ss_hv_cold: the log shows 'Timestep too small' (build/runs/crossings/spec/slice/x_ss_hv_cold/run.log)
+- slice at x_ss_cold_bcs: the log shows 'Timestep too small' (build/runs/crossings/spec/slice/x_ss_cold_bcs/run.log)
+- signoff sim exited with 1
+
+## 2026-12-25 16:22 UTC: make drift (design review S1, R7)
+
+- Command: `python3 runs/drift.py --samples 2 --process tt; signoff sim -j 2 --samples 2 --out build/runs/drift/tt/calibrate runs/drift.toml slice --corner drift_tt_cold_low,drift_tt_hot_high; signoff sim -j 2 --samples 2 --out build/runs/drift/tt/drift_tt_cold_low_to_drift_tt_hot_high_code7 -D force_code=7 runs/drift.toml drift --corner drift_tt_hot_high; signoff sim -j 2 --samples 2 --out build/runs/drift/tt/drift_tt_cold_low_to_drift_tt_hot_high_code8 -D force_code=8 runs/drift.toml drift --corner drift_tt_hot_high; signoff sim -j 2 --samples 2 --out build/runs/drift/tt/drift_tt_hot_high_to_drift_tt_cold_low_code15 -D force_code=15 runs/drift.toml drift --corner drift_tt_cold_low`
+- Commit at the start: 5c5499d with uncommitted changes (diff sha1 b5f528da2c) to doc/design_review.rst, doc/runs.md, signoff/pending; at the end: 5c5499d with uncommitted changes (diff sha1 738774db6d) to README.md, doc/design-failures.md, doc/design_review.rst, doc/runs.md, runs/crossings.py, runs/runlib.py, runs/slice_mc.py, signoff/pending (the tree changed during the runs)
+- Corner(s): drift_tt_cold_low, drift_tt_hot_high
+- Netlists, as signoff sim said: Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_1, sg13g2_buf_2, phase, dline and 7 more; runs in build/runs/drift/tt/drift_tt_hot_high_to_drift_tt_cold_low_code15/spec
+- Verdict: **PASS**
+
+| process | calibrated at (A) | searched at (B) | sample | forced code | search_errors | B cal_fail | ml_diff_mv | t_search_ns | seed | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | drift_tt_cold_low (cal_fail 0) | drift_tt_hot_high | 1 | 8 | 0 | 1 | 821.6 | 1.292 | 1 | PASS |
+| tt | drift_tt_cold_low (cal_fail 0) | drift_tt_hot_high | 2 | 7 | 0 | 1 | 774.6 | 1.255 | 2 | PASS |
+| tt | drift_tt_hot_high (cal_fail 1) | drift_tt_cold_low | 1 | 15 | 0 | 0 | 888.0 | 1.934 | 1 | PASS |
+| tt | drift_tt_hot_high (cal_fail 0) | drift_tt_cold_low | 2 | 15 | 0 | 0 | 900.9 | 1.924 | 2 | PASS |
+
+## 2026-12-25 16:38 UTC: make slice-mc SAMPLES=2 (design review R5)
+
+- Command: `signoff sim -j 2 --samples 2 --out build/runs/slice_mc signoff/ottmatchline.toml slice --corner typical,slow`
+- Commit at the start: 5c5499d with uncommitted changes (diff sha1 b1b698d630) to README.md, doc/design-failures.md, doc/design_review.rst, doc/runs.md, runs/crossings.py, runs/runlib.py, runs/slice_mc.py, signoff/pending; at the end: 5c5499d with uncommitted changes (diff sha1 e456b9d41c) to README.md, doc/design-failures.md, doc/design_review.rst, doc/runs.md, runs/crossings.py, runs/runlib.py, runs/slice_mc.py, signoff/pending (the tree changed during the runs)
+- Corner(s): typical, slow
+- Netlists, as signoff sim said: Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_1, sg13g2_buf_2, phase, dline and 7 more; runs in build/runs/slice_mc/spec
+- Verdict: **PASS**
+
+| corner | runs | least ml_diff_mv | search_errors | errors | cal_fail | cal_code | t_search_ns | result |
+|---|---|---|---|---|---|---|---|---|
+| typical | 2 of 2 | 827.9 (sample 2) | 0 | 0 | none | 10 to 12 | 1.444 to 1.517 | PASS |
+| slow | 2 of 2 | 581.4 (sample 2) | 0 | 0 | none | 9 to 10 | 1.949 to 1.985 | PASS |
+- ml_difference limit: at least 150 mV; the replica's own margin is not printed by benches/slice.sp.
+
