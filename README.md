@@ -55,7 +55,7 @@ extraction yet (see the open items).
 | whole pattern at 300 MHz (stretch) | 0 errors | 0 over the 53 searches at typical (clock to match 1.49 ns, 1.32 mW) | `array300`, schematic |
 | drawn rows mlrow and mlrep: kit DRC, LVS | 0 errors, match | 0 errors; 193 devices and 71 ports match in each; 104.21 x 11.83 um (1232 um2) | `signoff/mlrow.toml`, drawn |
 | LU.b and the space beside wide lines (own measure) | 0 | 0 on both rows (TopMetal2 not drawn, so its rule is not judged) | `make rules`, drawn |
-| the drawn row with the periphery after calibration | 0 errors | 1 at typical: 42 searches right, but code 15 with cal_fail (not in sign-off yet) | `make row`, extracted |
+| the drawn row with the periphery after calibration | 0 errors | 1 at typical: 42 searches right, but code 15 with cal_fail (not in sign-off yet) | `benches/row.sp` run once on 2026-12-25 from a scratch configuration like `runs/row.toml` (`make row`), extracted |
 | model against transistors, search delay | <= 15 % | not built yet | `model` |
 
 The array bench takes its time reference from the clock source ahead of the bench's clock
