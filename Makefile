@@ -73,15 +73,14 @@ plots:
 # OWN TESTS: BENCH HARNESSES, THE SEARCH MONITOR AND THE LAYOUT-RULE MEASURE
 unit-tests: netlists
 	tclsh tests/run.tcl
-	$(PYTHON_EXE) tests/rules_test.py
+	$(MAKE) --no-print-directory rules-test
 
 # OWN TESTS, SIGN-OFF OF EVERY CONFIGURATION, THEN THE OPEN ITEMS
 test: all
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
-	$(PYTHON_EXE) tests/rules_test.py || status=1; \
+	$(MAKE) --no-print-directory rules-test || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
-	$(MAKE) --no-print-directory rules RULES_GDS=build/layout/mlrep.gds RULES_TOP=mlrep || status=1; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
 	done; \

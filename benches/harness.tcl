@@ -64,7 +64,14 @@ proc bench_supply {} {
             lappend points "${ps}p {vdd*[format %g [expr {$t / $ramp_time}]]}"
         }
     }
-    set lines {}
+    set corner_ps [format %g [expr {$startup_corner * 1e12}]]
+    set end_ns [format %g [expr {$startup_end * 1e9}]]
+    set lines [list \
+        "* Vbench's pwl is the same 0 to vdd ramp in 1 ns, with a corner every $corner_ps ps through the" \
+        "* first $end_ns ns: each corner is a breakpoint, which holds ngspice's step to about half the" \
+        "* spacing while the macro's latches leave the metastable point they power up on (regeneration" \
+        "* times 20 to 60 ps). A step near that time made Newton's update blow up and stopped mismatch" \
+        "* runs in the ramp."]
     set line "Vbench vddb 0 pwl("
     foreach p $points {
         if {[string length "$line $p"] > 100} {
@@ -108,14 +115,6 @@ proc harness {file top} {
     puts $out "* The macro, with the buffers between ctrl and its blocks, is fed from the deck's Vdd_src"
     puts $out "* through 1 ohm of rsil. The bench's own supply ramps with it, as at power-up."
     puts $out "Xrsup vdd_src vdd 0 rsil w=10u l=0.72u"
-    global startup_corner startup_end
-    set corner_ps [format %g [expr {$startup_corner * 1e12}]]
-    set end_ns [format %g [expr {$startup_end * 1e9}]]
-    puts $out "* Vbench's pwl is the same 0 to vdd ramp in 1 ns, with a corner every $corner_ps ps through the"
-    puts $out "* first $end_ns ns: each corner is a breakpoint, which holds ngspice's step near a quarter of the"
-    puts $out "* spacing while the macro's latches leave the metastable point they power up on (regeneration"
-    puts $out "* times 20 to 60 ps). A step near that time made Newton's update blow up and stopped mismatch"
-    puts $out "* runs in the ramp."
     puts $out [bench_supply]
     puts $out ""
     puts $out "* CLOCK"

@@ -2,8 +2,8 @@
 #   mlrow-gds  build/layout/mlrow.gds and build/layout/mlrep.gds (the replica row) from
 #              layout/mlrow.py (KLayout with the kit's PCells)
 #   mlrow-png  doc/mlrow_layout.png, the committed picture of the layout
-#   lvs-kit    the kit's own KLayout LVS deck on mlrow and mlrep against spice/mlrow.sp and
-#              spice/mlrep.sp (one thread: flat mode)
+#   lvs-kit    the kit's own KLayout LVS deck on mlrow and mlrep against their LVS netlists
+#              (spice/mlrow.sp and spice/mlrep.sp without the wire estimate; one thread: flat mode)
 
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
