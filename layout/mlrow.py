@@ -4,26 +4,26 @@ camcell_weak at bits 15 and 14) on IHP SG13G2 with the kit's device PCells.
 
 Usage: $PYTHON_EXE layout/mlrow.py OUT.gds [OUT.png]    (OUT named mlrow.gds or mlrep.gds)
 
-Style: a small channel router, the same for both blocks. Each block has device rows (nmos, then
-pmos mirrored); in row coordinates every gate leaves downwards through a poly contact and every
-source/drain upwards, each on its own vertical Metal2 stub, to a horizontal Metal3 track of its net in
-the channel beside the row (a net with tracks in one channel alone may take Metal1 on the same
-grid). In camcell a net with tracks in several channels is joined by a vertical Metal4 column. In
-mlsa (split mode) a net's terminals in a channel are cut into short pieces where they lie apart,
-and every piece climbs on its own Metal4 column to the net's hub: its full-width rail, or its own
-Metal5 line; the pairs' Metal5 lines are nested as mirror images. That keeps mlsa's channels to 14
-tracks, under camcell's height, so the row pitch is the cell's.
-Ports that cross a camcell (BL, BLB, SL, SLB) are full-height Metal4 columns; WL, VDD and VSS are
-full-width Metal3 tracks, and the matchline runs on Metal5 above its own short Metal3 track and on
-into mlsa, so cells abut into the row and rows stack into the array at the cell's height. The
-sense amplifier's ports (PRE_B, STROBE, VREF, MATCH) run on Metal3 to the row's east edge, and the
-supplies end on two Metal4 straps there (their width is argued at STRAP_W).
+Style, camcell and camcell_weak: a small channel router (draw_block). Each cell has device rows
+(nmos, then pmos mirrored); in row coordinates every gate leaves downwards through a poly contact
+and every source/drain upwards, each on its own vertical Metal2 stub, to a horizontal Metal3 track
+of its net in the channel beside the row; a net with tracks in several channels is joined by a
+vertical Metal4 column. Ports that cross a camcell (BL, BLB, SL, SLB) are full-height Metal4
+columns; WL, VDD and VSS are full-width Metal3 tracks, and the matchline runs on Metal5 above its
+own short Metal3 track and on into mlsa, so cells abut into the row and rows stack into the array
+at the cell's height.
+Style, mlsa: drawn with local wiring by its own function (draw_mlsa; the reasons are at its
+head): an nmos and a pmos row facing one channel, each net one short Metal1 (or, with no gate,
+Metal3) track there with stubs straight from its terminals, the StrongARM mirror-symmetric about
+the input pair. Its ports: ML on Metal5 from the west, PRE_B, STROBE, VREF and MATCH on Metal3 to
+the row's east edge, and the supplies on rails that end on two Metal4 straps there (their width is
+argued at STRAP_W).
 Neighbours that share a net of the same width share their diffusion strip (Dev share=True), and a
 net wired by such a strip alone (camcell n1, n2; mlsa s1, s2) gets no metal.
 Device sizes are the schematics' (spice/camcell.sp, spice/camcell_weak.sp, spice/mlsa.sp), where
-the reasons stand. Only the drawing of a few mlsa devices differs, each as two parallel halves that
-LVS merges back: XM1, XM2 and XMT as two devices (common centroid, split tail), and XM3 to XM6 and
-XMB2P folded into two fingers (shared drain, lower row) where the schematic has one.
+the reasons stand. Only the drawing of a few mlsa devices differs, as parallel parts that LVS
+merges back: XM1, XM2 and XMT as two devices each (common centroid, split tail), XM3 to XM6 and
+XMB2N in two fingers and XMB2P in three where the schematic has one (fingers of 1 um at most).
 """
 import os
 import sys
@@ -35,7 +35,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers library SG13_dev)
 
 LAY = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
        "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-       "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0)}
+       "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0), "pSD": (14, 0)}
 PIN = {"Metal3": (30, 2), "Metal4": (50, 2)}
 TXT = {"Metal3": (30, 25), "Metal4": (50, 25)}
 PITCH = 0.42        # Metal2..4 track pitch: 0.20 wide + 0.21 space (M2.b..M4.b), on the 5 nm grid
@@ -44,6 +44,10 @@ GAP = 0.30          # Activ to Activ between devices (Act.b 0.21; keeps M1/M2 pa
 TAPGAP = 0.45       # tap active to a device active (pSD/nSD and NWell margins)
 STUB = 0.45         # pad to first track (Metal2 stub 0.435 + STUB long at least: M2.d 0.144 um2)
 EDGE = 0.25         # outer track to the channel's edge: 0.3 between tracks of abutting channels
+NEAR_DROP = 0.45    # a near track (camcell's matchline) this much nearer its row than the first
+#                     track (its Metal2 stub 0.84 um long, M2.d asks 0.72): 0.67 um from the next
+#                     track's Metal3 instead of 0.22 (the matchline piece beside the VSS rail took
+#                     0.24 fF a cell)
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -142,192 +146,34 @@ def place(devs, x=0.0):
         else:
             if i:
                 x += TAPGAP if ("tap" in d.kind) != ("tap" in devs[i - 1].kind) else GAP
+                x += getattr(d, "pre", 0.0)  # a row's own extra space before this device
             xo = x - d.x0
         row.append((d, xo))
         x = xo + d.x1
     return row, x
 
 
-def base(n):
-    """The real net of a piece (net@...) or of a shield track (net#...)."""
-    return n.split("#")[0].split("@")[0]
-
-
-def split_pieces(terms, full, pairs, east, gap, X, whole=()):
-    """Renames each terminal's net to its piece: the net's terminals in one channel, cut where
-    they lie more than `gap` apart. A net's terminals on its own full-width track stay whole, and
-    so do a net's terminals in one channel when it has no other, or when it is in `whole`.
-    Returns the terminals, the pairs and east ports of pieces, and each joined net's hub."""
-    out, byn = [], {}
-    for t in terms:
-        byn.setdefault((t[0], t[1], t[5]), []).append(t)
-    pieces, nch = {}, {}
-    for (r, k, n) in byn:
-        nch[n] = nch.get(n, 0) + 1
-    for (r, k, n), ts in sorted(byn.items(), key=lambda kv: str(kv[0])):
-        if n in full.get((r, k), []):
-            out += ts
-            continue
-        ts = sorted(ts, key=lambda t: t[2])
-        grp = [[ts[0]]]
-        for t in ts[1:]:  # a net in one channel alone stays one track (no column, no Metal5)
-            if t[2] - grp[-1][-1][2] <= gap or nch[n] == 1 or n in whole:
-                grp[-1].append(t)
-            else:
-                grp.append([t])
-        for i, g in enumerate(grp):
-            name = "%s@%d%s%d" % (n, r, k, i)
-            pieces.setdefault(n, []).append(((r, k), name, g[0][2], g[-1][2]))
-            out += [t[:5] + (name,) + t[6:] for t in g]
-    hub = {}
-    for n, ps in pieces.items():
-        fch = [ch for ch, ns in full.items() if n in ns]
-        if fch:
-            hub[n] = ("full", fch[0])
-        elif len(ps) > 1:
-            hub[n] = ("m5", None)
-    # pairs of pieces: each piece of a with the piece of b in the same channel whose span is the
-    # nearest mirror image of its own
-    pp = []
-    for a, b in pairs:
-        for ch, na, a0, a1 in pieces.get(a, []):
-            cand = [(abs((2 * X - a1) - b0) + abs((2 * X - a0) - b1), nb) for chb, nb, b0, b1 in
-                    pieces.get(b, []) if chb == ch]
-            if cand and X is not None:
-                nb = min(cand)[1]
-                if all(nb != q for _, q in pp):
-                    pp.append((na, nb))
-    ea = {}
-    for n, ch in east.items():  # the port's easternmost piece in that channel
-        cand = [(x1, nm) for c, nm, x0, x1 in pieces.get(n, []) if c == ch]
-        if cand:
-            ea[max(cand)[1]] = ch
-        else:
-            ea[n] = ch
-    return out, pp, ea, hub
-
-
-def draw_hubs(cell, geo, cols, hub, m5_fixed, tracks, track_y, W, H, pairs=()):
-    """Split mode: the Metal5 lines of joined nets (packed on slots 0.42 apart, clear of a fixed
-    line's slot and of the slots beside it, along its run) and a Metal4 column from each piece's track to its net's hub. The pairs' lines
-    are nested as a palindrome (.. a2 a1 b1 b2 ..) on whole slots with an empty slot either side,
-    so each line of a pair has a neighbour of the same kind at the same run (their columns and
-    spans are mirror images)."""
-    yt = {}  # piece -> track y
-    for (ch, n), _ in tracks.items():
-        yt[n] = track_y(ch, n)
-    bynet = {}
-    for n, x in cols.items():
-        bynet.setdefault(base(n), []).append((x, n))
-    lines = {}
-    for n, (kind, ch) in sorted(hub.items()):
-        if kind == "full":
-            y = [t[2] for t in geo["tracks"][n] if t[0] == 0.0 and t[1] >= W - 0.001][0]
-            lines[n] = (y, None)
-    y0 = round(min(m5_fixed.values()), 3) if m5_fixed else 0.5
-    slots = [round(y0 + k * PITCH, 3) for k in range(-int(y0 / PITCH), int((H - y0) / PITCH) + 1)]
-    slots = [y for y in slots if 0.35 <= y <= H - 0.35]
-    occ = {y: [] for y in slots}
-    for n, y in m5_fixed.items():
-        y = round(y, 3)
-        xs = [x for x, _ in bynet.get(n, [])]
-        for yy in (round(y - PITCH, 3), y, round(y + PITCH, 3)):  # and no line beside it
-            if yy in occ:
-                occ[yy].append((0.0 - 1e3, max(xs) + 0.145))
-        lines[n] = (y, (0.0, max(xs) + 0.145))
-    # the first pair innermost (the input pair's gates: their outer neighbours are the next pair's)
-    nest = [a for a, b in reversed(pairs) if hub.get(a, ("",))[0] == "m5" and hub.get(b, ("",))[0] == "m5"]
-    nest = nest + [b for a, b in pairs if a in nest]
-    if nest:
-        ys = [yt[pn] for n in nest for _, pn in bynet[n]]
-        want = (min(ys) + max(ys)) / 2
-        k = len(nest) + 2
-        starts = [i for i in range(len(slots) - k + 1) if all(not occ[y] for y in slots[i:i + k])]
-        assert starts, "mlsa: no room for the pairs' Metal5 lines"
-        i = min(starts, key=lambda i: abs(slots[i + k // 2] - want))
-        for j, y in enumerate(slots[i:i + k]):
-            occ[y].append((-1e3, 1e3))  # whole slots: the empty ends and the nest
-            if 0 < j < k - 1:
-                n = nest[j - 1]
-                xs = [x for x, _ in bynet[n]]
-                lines[n] = (y, (min(xs) - 0.145, max(xs) + 0.145))
-    joined = sorted((n for n in hub if n not in lines), key=lambda n: min(x for x, _ in bynet[n]))
-    mid = H / 2
-    for n in joined:
-        xs = [x for x, _ in bynet[n]]
-        a, b = min(xs) - 0.145, max(xs) + 0.145
-        if b - a < 0.8:
-            a, b = (a + b) / 2 - 0.4, (a + b) / 2 + 0.4
-        ys = [yt[pn] for _, pn in bynet[n]]
-        want = (min(ys) + max(ys)) / 2  # the slot nearest the middle of its pieces: short columns
-        free = [y for y in slots if all(a - q >= 0.25 or p - b >= 0.25 for p, q in occ[y])]
-        assert free, "mlsa: no free Metal5 slot left"
-        y = min(free, key=lambda y: (abs(y - want), abs(y - mid)))
-        occ[y].append((a, b))
-        lines[n] = (y, (a, b))
-    geo["m5"] = {}
-    for n, (y, span) in lines.items():
-        if span:
-            box(cell, "Metal5", span[0], y - 0.1, span[1], y + 0.1)
-            geo["m5"][n] = y
-        for x, pn in bynet.get(n, []):
-            ty = yt[pn]
-            lo, hi = min(ty, y) - 0.145, max(ty, y) + 0.145
-            if hi - lo < 0.8:  # Metal4 minimum area
-                lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
-            box(cell, "Metal4", x - 0.1, lo, x + 0.1, hi)
-            box(cell, "Via3", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
-            box(cell, "Via4" if span else "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def draw_block(name, rows, width=None, full=None, cols_fixed=None, m5=(), near=None, axis=None,
-               pairs=(), twins=(), shield=None, cols_at=None, margin=0.35, m1local=False,
-               east=None, tops=None, ntr_min=None, split=None, m5_fixed=None, whole=(),
-               xshift=None):
-    """rows: list of (list of Dev, mirrored). axis: {row index: (device, device)}: the rows are
-    aligned on the midpoint of the two devices (one for a centre device), and the Metal4 grid is
-    symmetric about it; other rows are centred. pairs: nets routed as mirror images about the
-    axis where the grid allows (mirrored columns, the same track index), routed first. twins:
-    nets shared by both halves, given a second Metal4 column at the mirror image of the first.
-    shield: {channel: net} full-width tracks of that net on both sides of the nested pairs.
-    full: {channel: [nets]} full-width tracks, channel = (row index, 'g' or 'sd').
-    cols_fixed: {net: x} full-height Metal4 columns (ports); cols_at: {net: x} a net's column
-    placed by hand (for its neighbours). east: {net: channel} a port's track that runs on to
-    the block's east edge, where the periphery meets it. tops, ntr_min: a row's lowest track
+def draw_block(name, rows, width, full=None, cols_fixed=None, m5=(), near=None, cols_at=None,
+               margin=0.35, tops=None, ntr_min=None, xshift=None):
+    """The router, for camcell and camcell_weak. rows: list of (list of Dev, mirrored), each
+    centred in the width (xshift: {row: dx} moves a row by dx). full: {channel: [nets]}
+    full-width tracks, channel = (row index, 'g' or 'sd'). near: {channel: [nets]} tracks next to
+    the row (short stubs). cols_fixed: {net: x} full-height Metal4 columns (ports); cols_at: {net:
+    x} a net's column placed by hand (for its neighbours). m5: nets that also run full width on
+    Metal5, away from the substrate and the Metal3 tracks. tops, ntr_min: a row's lowest track
     start and a channel's least track count (a variant cell drawn to its master's heights).
-    split: a gap in um; a net's terminals in a channel are cut into pieces where they lie further
-    apart, each piece on its own short track, and the pieces of a net are joined by a Metal4
-    column each to a hub: the net's full-width track, or its own Metal5 line (m5_fixed: {net: y}
-    a net's Metal5 line at a given height, from the west edge). This keeps the channels narrow.
-    whole: nets never cut within a channel (the common-centroid pair's gates and drains, whose
-    terminals interleave: one track each, mirror images, as before the cut). m1local: a net
-    that has tracks in one channel only may run on Metal1 (same grid, under the Metal3 tracks).
-    xshift: {row: dx} a centred row moved by dx. near: {channel: [nets]} tracks next to the row
-    (short stubs). m5: nets that also run full
-    width on Metal5, away from the substrate and the Metal3 tracks. Returns the cell and its geometry (tracks, columns by net)."""
+    Returns the cell and its geometry (tracks, columns by net)."""
     full = full or {}
     near = near or {}
-    shield = shield or {}
     cols_fixed = dict(cols_fixed or {})
     cell = ly.create_cell(name)
     # place devices along each row
     placed = []  # per row: list of (dev, xoffset)
     for devs, _ in rows:
         placed.append(place(devs, margin))
-    axis = axis or {}
-    shifts = [0.0] * len(rows)
-    X = None
-    if axis:
-        mids = {}
-        for r, (a, b) in axis.items():
-            c = {d.name: xo + (d.x0 + d.x1) / 2 for d, xo in placed[r][0]}
-            mids[r] = (c[a] + c[b]) / 2
-        X = max(mids.values())
-        for r in mids:
-            shifts[r] = X - mids[r]
-    W = width or max(x + s for (_, x), s in zip(placed, shifts)) + margin
-    for r, (row, x) in enumerate(placed):  # rows without an axis are centred
-        s = shifts[r] if r in axis else (W - margin - x) / 2 + (xshift or {}).get(r, 0.0)
+    W = width
+    for r, (row, x) in enumerate(placed):  # rows centred
+        s = (W - margin - x) / 2 + (xshift or {}).get(r, 0.0)
         for k, (d, xo) in enumerate(row):
             row[k] = (d, xo + round(s / 0.005) * 0.005)
     # terminals per channel
@@ -348,11 +194,6 @@ def draw_block(name, rows, width=None, full=None, cols_fixed=None, m5=(), near=N
             r, yl, x = t[0], t[3], t[2]
             lpads.append((r, x, yl))
     terms = [t for t in terms if t[5] not in local]
-    hub = {}  # split: real net -> ('full', channel) or ('m5', None)
-    pairs0 = list(pairs)  # the nets' pairs (pairs becomes the pieces' pairs)
-    if split:
-        terms, pairs, east, hub = split_pieces(terms, full, pairs, east or {}, split, X, whole)
-        shield, twins = {}, ()
     channels = sorted({(t[0], t[1]) for t in terms} | set(full))
     nets_in = {}
     for t in terms:
@@ -361,107 +202,47 @@ def draw_block(name, rows, width=None, full=None, cols_fixed=None, m5=(), near=N
         for n in ns:
             nets_in.setdefault(n, set()).add(ch)
     # Metal4 columns: ports fixed; a net in several channels gets the free grid x nearest its middle
-    g0 = max(margin / 2 + 0.105, 0.25) if X is None else X - PITCH * int(X / PITCH)  # Via3 endcap
+    g0 = max(margin / 2 + 0.105, 0.25)  # Via3 endcap
     grid = [round(g0 + k * PITCH, 3) for k in range(int(W / PITCH) + 1)]
     grid = [g for g in grid if 0.2 <= g <= W - 0.2]
     used = set()
     for n, x in cols_fixed.items():
         used |= {g for g in grid if abs(g - x) < PITCH - 0.001}
     cols = dict(cols_fixed)
-    if split:  # every piece of a net that has a hub gets its own column, near its middle
-        mate = {a: b for a, b in pairs}
-        mate.update({b: a for a, b in pairs})
-        order = sorted({t[5] for t in terms if "@" in t[5] and base(t[5]) in hub},
-                       key=lambda n: (n not in mate, n))
-        for n in order:
-            if n in cols:
-                continue
-            xs = sorted(t[2] for t in terms if t[5] == n)
-            mid = (xs[0] + xs[-1]) / 2
-            near_own = [g for m, g in cols.items() if "@" in m and base(m) == base(n)
-                        and xs[0] - 0.6 <= g <= xs[-1] + 0.6 and n not in mate]
-            if near_own:  # a column of the same net passes by: the piece joins it
-                cols[n] = min(near_own, key=lambda g: abs(g - mid))
-                continue
-            free = [g for g in grid if g not in used and 0.25 <= g <= W - 0.25]  # Via3 endcaps
-            assert free, "no free Metal4 column left (%d of %d); widen the block" % (len(order), len(grid))
-            if n in mate and X is not None:  # a pair's pieces get mirror-image columns
-                both = [g for g in free if round(2 * X - g, 3) in free and abs(g - X) > 0.001]
-                g = min(both or free, key=lambda g: abs(g - mid))
-                cols[n] = g
-                used.add(g)
-                g2 = round(2 * X - g, 3)
-                if g2 in free and mate[n] not in cols:
-                    cols[mate[n]] = g2
-                    used.add(g2)
-                continue
-            g = min(free, key=lambda g: abs(g - mid))
-            cols[n] = g
-            used.add(g)
-    mate = {a: b for a, b in pairs}
-    mate.update({b: a for a, b in pairs})
-    paired = [n for p in pairs for n in p]
-    cols2 = {}
-    for n in paired + list(twins) + sorted((n for n in nets_in if n not in paired + list(twins)),
-                                           key=lambda n: -len(nets_in[n])):
-        if split or n in cols or n not in nets_in or (len(nets_in[n]) < 2 and n not in m5
-                                             and n not in shield.values()):
+    for n in sorted(nets_in, key=lambda n: -len(nets_in[n])):
+        if n in cols or (len(nets_in[n]) < 2 and n not in m5):
             continue
         xs = sorted(t[2] for t in terms if t[5] == n)
         mid = (xs[(len(xs) - 1) // 2] + xs[len(xs) // 2]) / 2
-        if n in mate and mate[n] in cols:  # the mirror image of its mate's column
-            mid = 2 * X - cols[mate[n]]
         g = min((g for g in grid if g not in used), key=lambda g: abs(g - mid))
         if n in (cols_at or {}):
             g = cols_at[n]
         used.add(g)
         cols[n] = g
-        if n in twins and abs(g - X) > 0.001:
-            g2 = min((g for g in grid if g not in used), key=lambda g2: abs(g2 - (2 * X - g)))
-            used.add(g2)
-            cols2[n] = g2
     # tracks per channel: full and near tracks first, then pairs, then left-edge packing
-    tracks = {}  # (ch, net) -> (index, interval, layer)
+    tracks = {}  # (ch, net) -> (index, interval)
     ntr = {}
 
-    def pack(ch, ivs, first, shnet, layer):
-        """Packs one layer's tracks of a channel; returns the number of tracks used."""
-        # pairs: side by side on one track where they do not overlap; overlapping pairs on new
-        # tracks nested as a palindrome (a1 a2 .. b2 b1) between two tracks of the shield net,
-        # so that each net of a pair has neighbours of the same kind (a shield track either side)
-        sym = [(a, b) for a, b in pairs if a in ivs and b in ivs]
-        lap = [(a, b) for a, b in sym if not (ivs[a][1] + 0.25 <= ivs[b][0] or ivs[b][1] + 0.25 <= ivs[a][0])]
-        side = [p for p in sym if p not in lap]
-        nest = [a for a, _ in lap] + [b for _, b in reversed(lap)]
-        if lap and shnet:
-            ivs[shnet + "#s"] = ivs[shnet + "#t"] = (0.0, W)
-            nest = [shnet + "#s"] + nest + [shnet + "#t"]
-        lone = [n for n in ivs if n not in first + nest and all(n not in p for p in side)]
+    def pack(ch, ivs, first):
+        """Packs a channel's tracks (full and near ones first, then left-edge); returns their
+        number."""
         occ = []  # per track: occupied intervals
 
         def fits(i, n):
             return all(ivs[n][0] - b >= 0.25 or a - ivs[n][1] >= 0.25 for a, b in occ[i])
 
-        def put(i, group, whole=False):
+        def put(i, n, whole=False):
             while i >= len(occ):
                 occ.append([])
-            for g in group:
-                occ[i].append((-1e3, 1e3) if whole else ivs[g])
-                tracks[(ch, g)] = (i, ivs[g], layer)
+            occ[i].append((-1e3, 1e3) if whole else ivs[n])
+            tracks[(ch, n)] = (i, ivs[n])
         for n in first:
-            put(len(occ), [n], True)
-        for p in side:
-            i = 0
-            while i < len(occ) and not all(fits(i, g) for g in p):
-                i += 1
-            put(i, p)
-        for n in nest:
-            put(len(occ), [n], "#" in n)
-        for n in sorted(lone, key=lambda n: ivs[n][0]):
+            put(len(occ), n, True)
+        for n in sorted((n for n in ivs if n not in first), key=lambda n: ivs[n][0]):
             i = 0
             while i < len(occ) and not fits(i, n):
                 i += 1
-            put(i, [n])
+            put(i, n)
         return len(occ)
 
     for ch, k in (ntr_min or {}).items():  # a variant cell keeps its master's channel heights
@@ -475,7 +256,7 @@ def draw_block(name, rows, width=None, full=None, cols_fixed=None, m5=(), near=N
         for n in list(ivs) + [n for n in full.get(ch, []) if n not in ivs]:
             a, b = ivs.get(n, (1e9, -1e9))
             if n in cols:
-                a, b = min(a, cols[n], cols2.get(n, cols[n])), max(b, cols[n], cols2.get(n, cols[n]))
+                a, b = min(a, cols[n]), max(b, cols[n])
             if n in full.get(ch, []):
                 a, b = -1e3, 1e3
             a, b = a - 0.145, b + 0.145
@@ -490,25 +271,7 @@ def draw_block(name, rows, width=None, full=None, cols_fixed=None, m5=(), near=N
                 a, b = min(a, W - 0.905), W - 0.105
             ivs[n] = (a, b)
         first = [n for n in near.get(ch, []) if n in ivs] + [n for n in full.get(ch, [])]
-        for a, b in pairs:  # a pair's tracks are exact mirror images (the shorter one runs on)
-            if a in ivs and b in ivs and X is not None:
-                lo, hi = min(ivs[a][0], 2 * X - ivs[b][1]), max(ivs[a][1], 2 * X - ivs[b][0])
-                ivs[a], ivs[b] = (lo, hi), (2 * X - hi, 2 * X - lo)
-        for n, c in (east or {}).items():  # a port's track runs on to the east edge
-            if c == ch and n in ivs:
-                ivs[n] = (min(ivs[n][0], W - 0.905), W)
-        # a net that lives in this channel alone (no Metal4 column) may run on Metal1 under the
-        # Metal3 tracks, on the same track grid: the Metal2 stubs reach both (Via1 or Via2)
-        low = set()
-        if m1local:
-            low = {n for n in ivs if nets_in.get(n) == {ch} and n not in cols and n not in first
-                   and n not in (east or {})}
-            for a, b in pairs:  # a pair stays on one layer
-                if (a in low) != (b in low):
-                    low -= {a, b}
-        n3 = pack(ch, {n: v for n, v in ivs.items() if n not in low}, first, shield.get(ch), "Metal3")
-        n1 = pack(ch, {n: v for n, v in ivs.items() if n in low}, [], None, "Metal1")
-        ntr[ch] = max(n3, n1, ntr.get(ch, 0))
+        ntr[ch] = max(pack(ch, ivs, first), ntr.get(ch, 0))
     # vertical stacking of rows: local extents, then block y of each row origin
     yorig, y, sd_tops = [], 0.0, []
     geo_rows = []
@@ -537,7 +300,8 @@ def draw_block(name, rows, width=None, full=None, cols_fixed=None, m5=(), near=N
         r, k = ch
         i = tracks[(ch, n)][0]
         t0_sd, t0_g = geo_rows[r][:2]
-        return Y(r, t0_sd + i * PITCH) if k == "sd" else Y(r, t0_g - i * PITCH)
+        drop = NEAR_DROP if n in near.get(ch, []) else 0.0  # a near track, nearer still
+        return Y(r, t0_sd + i * PITCH - drop) if k == "sd" else Y(r, t0_g - i * PITCH + drop)
 
     # devices
     for r, (row, _) in enumerate(placed):
@@ -567,28 +331,21 @@ def draw_block(name, rows, width=None, full=None, cols_fixed=None, m5=(), near=N
             box(cell, "Via1", x - 0.095, Y(r, YG - 0.095), x + 0.095, Y(r, YG + 0.095))
             end = ty + (-0.145 if not geo_rows[r][2] else 0.145)
             box(cell, "Metal2", x - 0.1, Y(r, YG + 0.145), x + 0.1, end)
-        vl = "Via1" if tracks[((r, k), n)][2] == "Metal1" else "Via2"
-        box(cell, vl, x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+        box(cell, "Via2", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
     # tracks
     geo = {"W": W, "H": H, "tracks": {}, "cols": cols, "tops": dict(enumerate(sd_tops)),
            "ntr": ntr}
-    for (ch, n), (i, (a, b), layer) in tracks.items():
+    for (ch, n), (i, (a, b)) in tracks.items():
         ty = track_y(ch, n)
-        if layer == "Metal1":  # 0.21 wide: Via1 inside by 0.01 (V1.c)
-            box(cell, "Metal1", a, ty - 0.105, b, ty + 0.105)
-            continue
         box(cell, "Metal3", a, ty - 0.1, b, ty + 0.1)
-        geo["tracks"].setdefault(base(n), []).append((a, b, ty))
-    if split:
-        draw_hubs(cell, geo, cols, hub, m5_fixed or {}, tracks, track_y, W, H, pairs0)
-        return cell, geo
+        geo["tracks"].setdefault(n, []).append((a, b, ty))
     # Metal5 lines, then Metal4 columns
     for n in m5:  # over the net's own first track: the shortest Metal4 column
         y5 = geo["tracks"][n][0][2] if n in geo["tracks"] else round(H / 2 / 0.005) * 0.005
         box(cell, "Metal5", 0.0, y5 - 0.1, W, y5 + 0.1)
         box(cell, "Via4", cols[n] - 0.095, y5 - 0.095, cols[n] + 0.095, y5 + 0.095)
         geo.setdefault("m5", {})[n] = y5
-    for n, x in list(cols.items()) + list(cols2.items()):
+    for n, x in cols.items():
         ys = [t[2] for t in geo["tracks"].get(n, [])]
         for ty in ys:
             box(cell, "Via3", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
@@ -597,6 +354,10 @@ def draw_block(name, rows, width=None, full=None, cols_fixed=None, m5=(), near=N
             box(cell, "Metal4", x - 0.1, 0.0, x + 0.1, H)
         else:
             lo, hi = min(ys) - 0.145, max(ys) + 0.145
+            if hi - lo < 0.38:  # a via stack alone: a square pad (M4.d area), shorter beside
+                c = (lo + hi) / 2  # its neighbour than a 0.8 um stub
+                box(cell, "Metal4", x - 0.19, c - 0.19, x + 0.19, c + 0.19)
+                continue
             if hi - lo < 0.8:  # Metal4 minimum area
                 lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
             box(cell, "Metal4", x - 0.1, lo, x + 0.1, hi)
@@ -637,6 +398,449 @@ CAM_MARGIN = 0.2
 CAM_C_SHIFT = 0.25
 
 
+# ---------------------------------------------------------------- mlsa (spice/mlsa.sp)
+# Drawn by its own rules, not by the router: wiring is local, so that the StrongARM's nodes carry
+# little more than their devices. Two device rows face each other across one channel: nmos below
+# (active tops on one line), pmos above (active bottoms on one line), VSS and VDD as rails on the
+# outer sides, reached by the source strips' own Metal1 (no via, no track). In the channel every
+# net has one track spanning just its terminals: a gate climbs to it on its own poly, a drain on
+# a Metal2 stub. Fingers of one device, and the gates of XMR1/XMR3 and XMR2/XMR4 across their
+# shared VDD strip, are joined first by a poly strap at their channel-side ends (one contact for
+# them); the two source strips of XM3, XM4, XMD1 and XMD2 by a Metal1 loop under the device (one
+# stub for them, and XM3's and XM4's drain stub no longer runs between two source stubs). A net
+# with a gate takes Metal1 (poly contact straight onto it), a net of drains and sources only (x1,
+# x2, tail) Metal3 over other nets' Metal1, which saves tracks. So each net is one short
+# horizontal line and its stubs; a net joined by one shared diffusion strip (s1, s2) has no metal
+# at all. Tracks are packed left-edge first, nmos stubs below pmos stubs of another net where
+# they would meet, then each net moved to the free track that shortens its stubs and lies nearest
+# its pair mate's. Only the ports leave: ML west to its Metal5 line, PRE_B,
+# STROBE and MATCH east to the row's edge on Metal3 from their last terminal on, and VREF, every
+# row's reference, on a Metal3 line of its own above the pmos row, away from the channel's
+# switching lines (it took 0.9 fF from STROBE and 0.5 fF from PRE_B in the channel).
+# Placement, left to right: the ML end (precharge, keeper, ML's half switch and isolation) at the
+# west where the matchline arrives; the strobe buffer at the east where STROBE arrives; between
+# them the StrongARM and its SR latch, mirror images about the input pair's centre (common
+# centroid ABBA between two dummies, XM1a XM2a | XM2b XM1b: each half owns one drain strip and
+# shares its tail strip with the outer half, so x1 and x2 have two strips each), so on/op, x1/x2,
+# g1/g2, s1/s2 and MATCH/qb each see the same devices at the same distances. The cross-coupled
+# inverters XM3/XM5 and XM4/XM6 stand beside the pair (XM5/XM6 share their VDD strip on the
+# axis), the NAND latch (XMS*) next to them and the tail halves, resets (XMR*) and gate dummies
+# (XMD*) one step out.
+TP = 0.60       # channel track pitch: 0.50 keeps a poly contact (0.30 pad) or a Metal2 stub end
+#                 (0.29) 0.20 from the next track's (Gat.b 0.18, M2.b 0.21); 0.60 uses the
+#                 cell's spare height for wider spaces between tracks (less coupling; measured
+#                 in a first cut: on/op 6.8/7.0 -> 6.7/6.7 fF)
+TR0 = 0.51      # active edge to the nearest track: contact pad 0.36 from the gate's poly end
+FMAX = 1.0      # widest finger: low rows leave the channel room for its tracks in the cell's height
+RAIL = 0.30     # rail width on Metal1..3: not a wide line (M1.e above 0.30, Mn.e above 0.39)
+RAILGAP = 0.45  # tap active to device active (pSD/nSD and NWell margins, as TAPGAP)
+XIN = 1.7       # west margin: room for ML's via stack (Metal2/3 pads 0.8 um long) before XMKN
+XOUT = 1.8      # east margin: the ports' via stacks after the buffer
+TIE = ("XM3", "XM4", "XMD1", "XMD2")  # nmos whose outer strips join under the row (Metal1 loop)
+PAIRGATE = {"XMR1": "XMR3", "XMR2": "XMR4"}  # a device whose gate joins its neighbour's (poly)
+# the input pair's halves joined under the row (two bands of equal length, see draw_mlsa_at): x1
+# and g1 then reach the channel from XM1a alone, west of the axis, x2 and g2 from XM2b alone,
+# east of it, so each pair's tracks no longer overlap and take one height (the same stubs)
+JOINED = {("XM1b", "x1"), ("XM1b", "g1"), ("XM2a", "x2"), ("XM2a", "g2")}
+PAIRROOM = 0.8  # the nmos row raised by this much: room for the two bands under the pair, 0.47
+#                 um apart and from the VSS rail (measured, x1/x2: 5.20/4.71 fF with both
+#                 spaces at 0.18 um, 4.50/4.13 fF at 0.47)
+
+
+class Cyclic(Exception):
+    """Vertical constraints that no track order meets (drain or gate stubs of two nets facing each
+    other both ways)."""
+
+
+def sa_rows(spread=0.0):
+    """The two device rows (schematic sizes from spice/mlsa.sp; XM3..XM6 in two fingers, XMB2N
+    and XMB2P folded to keep fingers at FMAX or under; XM1, XM2 and XMT as two halves)."""
+    def dum(i):  # the size of one pair finger, every terminal on VSS
+        return N("DUM%d" % i, "VSS", "VSS", "VSS", 0.75, 0.40)
+    sa_n = [
+        N("XMKN", "VSS", "kg", "ML", 0.15, 0.13),
+        N("XMD1", "sd", "sd", "g1", 0.50, 0.40), N("XMTa", "VSS", "tail", "sd", 1.00, 0.13),
+        N("XMS4", "VSS", "s1", "on", 1.00, 0.13), N("XMS3", "s1", "MATCH", "qb", 1.00, 0.13, share=True),
+        Dev("XM3", "nmos", ["x1", "on", "x1", "op"], 1.60, 0.20, 2), dum(1),
+        N("XM1a", "x1", "tail", "g1", 0.75, 0.40), N("XM2a", "tail", "x2", "g2", 0.75, 0.40, share=True),
+        N("XM2b", "x2", "tail", "g2", 0.75, 0.40), N("XM1b", "tail", "x1", "g1", 0.75, 0.40, share=True),
+        dum(2), Dev("XM4", "nmos", ["x2", "op", "x2", "on"], 1.60, 0.20, 2),
+        N("XMS7", "qb", "s2", "MATCH", 1.00, 0.13), N("XMS8", "s2", "VSS", "op", 1.00, 0.13, share=True),
+        N("XMTb", "tail", "VSS", "sd", 1.00, 0.13), N("XMD2", "sd", "sd", "g2", 0.50, 0.40),
+        Dev("XMB2N", "nmos", ["VSS", "sd", "VSS", "sb"], 1.20, 0.13, 2),
+        N("XMB1N", "sb", "VSS", "STROBE", 0.50, 0.13),
+    ]
+    sa_p = [
+        P("XMPC", "VDD", "ML", "PRE_B", 0.80, 0.13), P("XMK", "ML", "VDD", "kg", 0.15, 0.50),
+        P("XMKP", "VDD", "kg", "ML", 0.15, 0.13, share=True),
+        P("XMJ1", "ML", "ML", "sb", 0.25, 0.13), P("XMI1", "ML", "g1", "STROBE", 0.50, 0.13),
+        P("XMR3", "x1", "VDD", "sd", 0.30, 0.13), P("XMR1", "VDD", "on", "sd", 0.30, 0.13, share=True),
+        P("XMS2", "VDD", "MATCH", "qb", 0.30, 0.13), P("XMS1", "MATCH", "VDD", "on", 1.00, 0.13),
+        Dev("XM5", "pmos", ["VDD", "on", "VDD", "op"], 1.60, 0.20, 2),
+        Dev("XM6", "pmos", ["VDD", "op", "VDD", "on"], 1.60, 0.20, 2, share=True),
+        P("XMS5", "VDD", "qb", "op", 1.00, 0.13), P("XMS6", "qb", "VDD", "MATCH", 0.30, 0.13),
+        P("XMR2", "op", "VDD", "sd", 0.30, 0.13), P("XMR4", "VDD", "x2", "sd", 0.30, 0.13, share=True),
+        P("XMI2", "g2", "VREF", "STROBE", 0.50, 0.13), P("XMJ2", "VREF", "VREF", "sb", 0.25, 0.13),
+        Dev("XMB2P", "pmos", ["sd", "VDD", "sd", "VDD", "sb"], 2.40, 0.13, 3),
+        P("XMB1P", "VDD", "sb", "STROBE", 1.00, 0.13),
+    ]
+    # spread: extra space either side of the pmos latch (XM5/XM6), which moves the pmos stubs
+    # beside it off the nmos stubs below them where they would meet both ways
+    for d in sa_p:
+        if d.name in ("XM5", "XMS5"):
+            d.pre = spread
+    return sa_n, sa_p
+
+
+def apart(ivs, n, m):
+    """Two nets may share a track where their spans on each layer are 0.25 um apart.
+    ivs {net: {layer: (x0, x1)}}."""
+    return all(a[0] >= b[1] + 0.25 or b[0] >= a[1] + 0.25
+               for k, a in ivs[n].items() for j, b in ivs[m].items() if k == j)
+
+
+def assign_tracks(ivs, below):
+    """Left-edge channel routing with vertical constraints on two layers: ivs {net: {layer:
+    (x0, x1)}}, below {net: set of nets whose tracks must lie lower}. Returns {net: track index,
+    0 nearest the nmos row}."""
+    left, track, k = dict(ivs), {}, 0
+    while left:
+        put = []
+        for n in sorted(left, key=lambda n: min(v[0] for v in left[n].values())):
+            if all(apart(ivs, n, m) for m in put) and all(m in track for m in below.get(n, ())):
+                put.append(n)
+        if not put:
+            raise Cyclic("mlsa: cyclic vertical constraints among %s" % sorted(left))
+        for n in put:
+            track[n] = k
+            del left[n]
+        k += 1
+    return track
+
+
+def settle(track, ivs, below, sides, pairs):
+    """Moves each net, while that helps, to the free track that shortens its stubs most (nmos
+    stubs climb from track 0, pmos stubs drop from the top one) and lies nearest its mate's (a
+    pair's stubs then differ least), keeping the constraints and the channel's height.
+    sides {net: list of 'n' or 'p', one per stub or gate}; pairs [(net, net)]."""
+    mate = dict(pairs + [(b, a) for a, b in pairs])
+    T = max(track.values()) + 1
+    above = {}
+    for n, bs in below.items():
+        for m in bs:
+            above.setdefault(m, set()).add(n)
+
+    def cost(n, t):
+        return sum(t + 1 if r == "n" else T - t for r in sides[n]) + \
+            (4 * abs(t - track[mate[n]]) if n in mate else 0)
+
+    for _ in range(50):  # a bounded number of passes
+        moved = False
+        for n in sorted(track):
+            ok = [t for t in range(T)
+                  if all(track[m] < t for m in below.get(n, ())) and all(track[m] > t for m in above.get(n, ()))
+                  and all(apart(ivs, n, m) for m in track if m != n and track[m] == t)]
+            best = min(ok, key=lambda t: (cost(n, t), t != track[n]))
+            if best != track[n]:
+                track[n], moved = best, True
+        if not moved:
+            break
+    return track
+
+
+def close(cell, layer, shapes):
+    """Draws one net's boxes on a layer, merged and with gaps under 0.21 um filled (same net)."""
+    r = db.Region()
+    for b in shapes:
+        r.insert(db.Box(g5(b[0]), g5(b[1]), g5(b[2]), g5(b[3])))
+    r = r.sized(105).sized(-105)
+    cell.shapes(LI[layer]).insert(r)
+
+
+def draw_mlsa(H_max, y5):
+    """mlsa within the row's height H_max, its ML on Metal5 at y5 from the west edge: the first
+    spread of the pmos row (0, 0.05, .. 1 um) whose stubs allow a track order."""
+    for k in range(21):
+        try:
+            return draw_mlsa_at(H_max, y5, 0.05 * k)
+        except Cyclic:
+            continue
+    raise Cyclic("mlsa: no spread of the pmos row up to 1 um allows a track order")
+
+
+def draw_mlsa_at(H_max, y5, spread):
+    """mlsa as draw_mlsa says, the pmos latch spread by `spread` um."""
+    sa_n, sa_p = sa_rows(spread)
+    rn, xn = place(sa_n, XIN)
+    rp, xp = place(sa_p, XIN)
+    cn = {d.name: xo for d, xo in rn}
+    cp = {d.name: xo for d, xo in rp}
+    # the axis: midway between the x2 strips of XM2a and XM2b (the pair's two halves each own
+    # one drain strip and share a tail strip with the outer half: x1 and x2 have two strips each),
+    # and the centre of the VDD strip XM5 and XM6 share above
+    ax_n = (cn["XM2a"] + max(t[0] for t in sa_n[8].terminals() if t[2] == "sd") +
+            cn["XM2b"] + min(t[0] for t in sa_n[9].terminals() if t[2] == "sd")) / 2
+    assert (sa_n[8].name, sa_n[9].name, sa_p[10].name) == ("XM2a", "XM2b", "XM6")
+    ax_p = cp["XM6"] + min(t[0] for t in sa_p[10].terminals() if t[2] == "sd")
+    dn, dp = max(0.0, ax_p - ax_n), max(0.0, ax_n - ax_p)
+    rn = [(d, round((xo + dn) / 0.005) * 0.005) for d, xo in rn]
+    rp = [(d, round((xo + dp) / 0.005) * 0.005) for d, xo in rp]
+    W = round((max(xn + dn, xp + dp) + XOUT) / 0.005) * 0.005
+    ax = ax_n + dn
+    # heights: VSS rail, nmos row (tops at yN), channel, pmos row (bottoms at yP), VDD rail
+    yR = 0.15 + 0.25                                   # ptap active 0.15..0.65
+    yN = yR + 0.25 + RAILGAP + FMAX + PAIRROOM
+    # terminals: (row, x, y, kind, net, width); kind 'sd' a strip, 'g' a gate's poly (x0..x1)
+    terms, strap = [], {}
+    pos = {d.name: (d, xo) for d, xo in rn + rp}
+    for row, placed in (("n", rn), ("p", rp)):
+        for d, xo in placed:
+            assert d.top <= FMAX + 1e-6, d.name  # (narrow PCells draw 0.3 um of active)
+            y0 = yN - d.top if row == "n" else 0.0  # p rows placed once yP is known
+            gs = [t for t in d.terminals() if t[2] == "g"]
+            if len(gs) > 1:  # fingers: one poly strap at the channel-side ends, one contact
+                strap[d.name] = (min(t[4][0] for t in gs) + xo, max(t[4][2] for t in gs) + xo)
+            if d.name in PAIRGATE:  # and two devices' gates across their shared supply strip
+                g0 = [t for t in pos[PAIRGATE[d.name]][0].terminals() if t[2] == "g"][0]
+                a, b = g0[4][0] + pos[PAIRGATE[d.name]][1], gs[0][4][2] + xo
+                strap[PAIRGATE[d.name]] = (min(a, gs[0][4][0] + xo), max(b, g0[4][2] + pos[PAIRGATE[d.name]][1]))
+                gs = gs + gs  # the gate is the neighbour's: dropped below
+            sds = [t for t in d.terminals() if t[2] == "sd"]
+            for (tx, ty, k, n, p) in d.terminals():
+                if k == "g" and len(gs) > 1 and (tx != gs[0][0] or d.name in PAIRGATE):
+                    continue
+                if d.name in TIE and tx == (sds[-1][0] if xo + d.x0 < ax else sds[0][0]):
+                    continue  # joined to the outer strip under the row (mirror images)
+                if (d.name, n) in JOINED:
+                    continue
+                terms.append((row, tx + xo, ty, k, n, p, d, xo, y0))
+    count = {}
+    for t in terms:
+        count.setdefault(t[4], set()).add((t[0], round(t[1], 3), t[3]))
+    # nets wired in the channel: not the supplies, not a net on one shared strip only
+    ports_e = ("PRE_B", "STROBE", "VREF", "MATCH")
+    # VREF, every row's reference, stays out of the channel and its switching lines: its two pmos
+    # leave upwards to a Metal3 line of its own between the pmos row and the VDD rail
+    chan = sorted(n for n, s in count.items() if n not in ("VSS", "VDD", "VREF") and (len(s) > 1 or n in ports_e))
+    ivs = {}
+    for t in terms:
+        if t[4] in chan:
+            a, b = ivs.get(t[4], (1e9, -1e9))
+            ivs[t[4]] = (min(a, t[1]), max(b, t[1]))
+    x_ml = 0.55      # ML's via stack
+    # a net of drains and sources only (no gate) takes Metal3 on its track, over other nets'
+    # Metal1 ones: the channel needs fewer tracks. An east port with a gate changes from Metal1
+    # to Metal3 within 1.4 um east of its last terminal (where a Metal2 pad fits between the
+    # stubs) and runs on to the edge
+    gates = {t[4] for t in terms if t[3] == "g"}
+    span = dict(ivs)
+    for n, (a, b) in span.items():
+        a = x_ml if n == "ML" else a
+        if n not in gates:
+            ivs[n] = {3: (a - 0.15, W if n in ports_e else b + 0.15)}
+        elif n in ports_e:
+            ivs[n] = {1: (a - 0.15, b + 1.6), 3: (b, W)}
+        else:
+            ivs[n] = {1: (a - 0.15, b + 0.15)}
+    # vertical constraints: an nmos gate's poly or drain stub and a pmos one of another net closer
+    # than their spacing allow (poly pads 0.30 + 0.18, Metal2 0.20 + 0.21): the nmos one's track
+    # lies lower
+    cols = []
+    for t in terms:
+        if t[4] not in chan:
+            continue
+        hw = 0.15 if t[3] == "g" else 0.1
+        cols.append((t[0], t[3], t[1], hw, t[4]))
+        if t[3] == "g" and t[6].name in strap:
+            a, b = strap[t[6].name]
+            cols.append((t[0], "g", (a + b) / 2, (b - a) / 2, t[4]))
+    below = {}
+    for rn_, kn, xa, ha, na in cols:
+        if rn_ != "n":
+            continue
+        for rp_, kp, xb, hb, nb in cols:
+            if rp_ == "p" and kp == kn and nb != na:
+                if abs(xa - xb) < ha + hb + (0.18 if kn == "g" else 0.21):
+                    below.setdefault(nb, set()).add(na)
+    sides = {}
+    for c in cols:
+        sides.setdefault(c[4], []).append(c[0])
+    track = settle(assign_tracks(ivs, below), ivs, below, sides,
+                   [("on", "op"), ("x1", "x2"), ("g1", "g2"), ("MATCH", "qb")])
+    T = max(track.values()) + 1
+    ty = {n: yN + TR0 + track[n] * TP for n in track}
+    yP = yN + TR0 + (T - 1) * TP + TR0
+    yT = yP + FMAX + RAILGAP + 0.3                     # ntap active 0.6 tall
+    H = round((yT + 0.3 + 0.24 + 0.2) / 0.005) * 0.005  # ntap's NWell 0.24 beyond its active
+    assert H <= H_max + 0.001, "mlsa (%.2f um, %d tracks) is taller than camcell (%.2f um)" % (H, T, H_max)
+    cell = ly.create_cell("mlsa")
+    for row, placed in (("n", rn), ("p", rp)):
+        for d, xo in placed:
+            y0 = yN - d.top if row == "n" else yP
+            cell.insert(db.CellInstArray(d.cell.cell_index(), db.Trans(g5(xo), g5(y0))))
+    box(cell, "NWell", 0.0, yP - 0.45, W, yT + 0.3 + 0.24)
+    # one pSD over the pmos row: the spread leaves no narrow pSD gaps between devices (pSD.b)
+    px = [xo + d.x0 for d, xo in rp] + [xo + d.x1 for d, xo in rp]
+    box(cell, "pSD", min(px) - 0.18, yP - 0.3, max(px) + 0.18, yP + FMAX + 0.3)
+    shapes = {}  # (layer, net) -> boxes, merged per net at the end
+
+    def add(layer, net, x1, y1, x2, y2):
+        shapes.setdefault((layer, net), []).append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    # rails: Metal1..3 with vias every 0.84 um, taps under Metal1 every 4 um
+    for n, y in (("VSS", yR), ("VDD", yT)):
+        for m in ("Metal1", "Metal2", "Metal3"):
+            add(m, n, 0.0, y - RAIL / 2, W, y + RAIL / 2)
+        for k in range(int((W - 0.6) / 0.84) + 1):
+            x = 0.4 + k * 0.84
+            for v in ("Via1", "Via2"):
+                box(cell, v, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for k in range(int((W - 1.6) / 4.0) + 1):
+            x = 0.5 + k * 4.0
+            tap = pcell("ptap1", w=0.5e-6, l=0.5e-6) if n == "VSS" else pcell("ntap1", w=1.0e-6, l=0.6e-6)
+            cell.insert(db.CellInstArray(tap.cell_index(), db.Trans(g5(x), g5(y - (0.25 if n == "VSS" else 0.3)))))
+    # terminals
+    y_vref, x_vref = yP + FMAX + 0.2, W  # 0.3 under the VDD rail's Metal3
+    onto = {}  # net -> x of its Metal2 stubs, which land on its track
+    m2 = []  # the stubs: (x0, y0, x1, y1, net)
+    for (row, x, yl, k, n, p, d, xo, _) in terms:
+        y0 = yN - d.top if row == "n" else yP
+        up = row == "n"  # towards the channel
+        if k == "sd":
+            yc = y0 + yl
+            if n in ("VSS", "VDD"):  # the strip's own Metal1 runs on to its rail
+                add("Metal1", n, x - 0.08, yc, x + 0.08, yR if up else yT)
+            elif n == "VREF":
+                add("Metal1", n, x - 0.125, yc - 0.185, x + 0.125, yc + 0.185)
+                box(cell, "Via1", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
+                add("Metal2", n, x - 0.1, yc - 0.145, x + 0.1, y_vref + 0.145)
+                box(cell, "Via2", x - 0.095, y_vref - 0.095, x + 0.095, y_vref + 0.095)
+                x_vref = min(x_vref, x)
+                if d.name == "XMI2":  # a dummy stub down beside g2's, as ML's beside g1's in XMI1
+                    add("Metal2", n, x - 0.1, ty["ML"] - 0.145, x + 0.1, yc)
+            elif n in chan:
+                add("Metal1", n, x - 0.125, yc - 0.185, x + 0.125, yc + 0.185)  # M1.d area
+                box(cell, "Via1", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
+                b = (x - 0.1, yc - 0.145 if up else ty[n] - 0.145, x + 0.1, ty[n] + 0.145 if up else yc + 0.145)
+                add("Metal2", n, *b)
+                m2.append(b + (n,))
+                onto.setdefault(n, []).append(x)
+            continue
+        px0, px1 = p[0] + xo, p[2] + xo
+        hw = max(0.15, (px1 - px0) / 2)
+        end = y0 + (p[3] if up else p[1])  # the gate's poly end on the channel side
+        if n == "VSS":  # a dummy: poly down to a contact under its active, Metal1 to the rail
+            yc = y0 - 0.45
+            add("GatPoly", n, px0, yc, px1, y0 + p[1])
+            add("GatPoly", n, x - hw, yc - 0.15, x + hw, yc + 0.15)
+            box(cell, "Cont", x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
+            add("Metal1", n, x - 0.13, yR, x + 0.13, yc + 0.105)
+            continue
+        yc = ty[n]
+        # the climb on 0.16 um of poly whatever the gate's length (0.4 and 0.5 um gates would
+        # carry three times the area), a 0.30 um pad round the contact
+        add("GatPoly", n, x - 0.08, end - (0.05 if up else -0.05), x + 0.08, yc)
+        if d.name in strap:
+            add("GatPoly", n, strap[d.name][0], end, strap[d.name][1], end + (0.13 if up else -0.13))
+        add("GatPoly", n, x - 0.15, yc - 0.15, x + 0.15, yc + 0.15)
+        box(cell, "Cont", x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
+        add("Metal1", n, x - 0.13, yc - 0.105, x + 0.13, yc + 0.105)
+    # the latch's nmos: their two source strips (x1 or x2) joined by a Metal1 loop under the
+    # drain, so that only one climbs to the channel beside the drain's stub
+    for d, xo in rn:
+        if d.name in TIE:
+            sx = [t[0] + xo for t in d.terminals() if t[2] == "sd"]
+            y0 = yN - d.top
+            for x in (sx[0], sx[-1]):
+                add("Metal1", d.nets[0], x - 0.08, y0 - 0.45, x + 0.08, y0 + 0.1)
+            add("Metal1", d.nets[0], sx[0] - 0.08, y0 - 0.45, sx[-1] + 0.08, y0 - 0.25)
+    # the pair (JOINED): under it two bands as long as the pair, one for each half, each a Metal1
+    # line over a poly line: x2 over g2 just under the pair, x1 over g1 below that. x2 and g2
+    # drop to theirs on Metal1 and poly, x1 on Metal2 (crossing x2's band) and g1 on poly
+    # passing 0.26 um beyond the ends of g2's line, so each node of a pair gets the same kind and
+    # length of wire there
+    (d1a, o1a), (d1b, o1b), (d2a, o2a), (d2b, o2b) = (pos[n] for n in ("XM1a", "XM1b", "XM2a", "XM2b"))
+    y0 = yN - d1a.top
+
+    def sx(d, xo, net):
+        return [t[0] + xo for t in d.terminals() if t[2] == "sd" and t[3] == net][0]
+
+    def gx(d, xo):
+        return [t[0] + xo for t in d.terminals() if t[2] == "g"][0]
+    xa, xb, ga, gb = sx(d1a, o1a, "x1"), sx(d1b, o1b, "x1"), gx(d1a, o1a), gx(d1b, o1b)
+    add("Metal1", "x2", xa - 0.15, y0 - 0.52, xb + 0.15, y0 - 0.31)      # band A (0.31 clear of
+    add("GatPoly", "g2", ga + 0.34, y0 - 0.52, gb - 0.34, y0 - 0.36)     # the strips, 0.18 of the
+    for x in (sx(d2a, o2a, "x2"), sx(d2b, o2b, "x2")):                    # gates' ends)
+        add("Metal1", "x2", x - 0.08, y0 - 0.52, x + 0.08, y0 + 0.1)
+    for x in (gx(d2a, o2a), gx(d2b, o2b)):
+        add("GatPoly", "g2", x - 0.08, y0 - 0.52, x + 0.08, y0 - 0.13)
+    add("Metal1", "x1", xa - 0.15, y0 - 1.20, xb + 0.15, y0 - 0.99)      # band B, 0.47 under A
+    add("GatPoly", "g1", ga - 0.08, y0 - 1.15, gb + 0.08, y0 - 0.99)
+    yc = y0 + d1a.top / 2
+    for x in (xa, xb):
+        add("Metal1", "x1", x - 0.125, yc - 0.185, x + 0.125, yc + 0.185)
+        add("Metal2", "x1", x - 0.1, y0 - 1.24, x + 0.1, yc + 0.145)
+        box(cell, "Via1", x - 0.095, y0 - 1.19, x + 0.095, y0 - 1.00)
+    box(cell, "Via1", xb - 0.095, yc - 0.095, xb + 0.095, yc + 0.095)  # (xa's is its stub's)
+    for x in (ga, gb):
+        add("GatPoly", "g1", x - 0.08, y0 - 1.15, x + 0.08, y0 - 0.13)
+    # dummies: their strips and gate contact joined to the rail in one Metal1 piece
+    for d, xo in rn:
+        if d.name.startswith("DUM"):
+            sx = [t[0] + xo for t in d.terminals() if t[2] == "sd"]
+            add("Metal1", "VSS", min(sx) - 0.08, yR, max(sx) + 0.08, yN - d.top)
+    # stubs onto tracks (Via1 to Metal1, Via2 to Metal3): one via where an nmos and a pmos stub
+    # of the net nearly meet (V1.b, V2.b), the other joined to it on Metal2
+    for n, xs in onto.items():
+        kept = []
+        for x in sorted(xs):
+            if kept and x - kept[-1] < 0.45:
+                add("Metal2", n, kept[-1] - 0.1, ty[n] - 0.1, x + 0.1, ty[n] + 0.1)
+                continue
+            v = "Via1" if 1 in ivs[n] else "Via2"
+            box(cell, v, x - 0.095, ty[n] - 0.095, x + 0.095, ty[n] + 0.095)
+            kept.append(x)
+    # tracks; an east port with a gate changes to Metal3 at the first place east of its last
+    # terminal where a Metal2 pad (0.8 um, M2.d area) clears the stubs that pass its track
+    geo = {"W": W, "H": H, "m5": {"ML": y5}, "tracks": {"VSS": [(0.0, W, yR)], "VDD": [(0.0, W, yT)]},
+           "ty": ty, "T": T}
+    for n, iv in ivs.items():
+        y = ty[n]
+        if 1 not in iv:
+            a, b = iv[3]
+            add("Metal3", n, a, y - 0.1, b, y + 0.1)
+            if n in ports_e:
+                geo["tracks"][n] = [(a, W, y)]
+            continue
+        a, b = iv[1]
+        if n in ports_e:
+            xs = span[n][1] + 0.3
+            while xs < span[n][1] + 1.4 and not all(q[4] == n or q[0] - (xs + 0.19) >= 0.21 or (xs - 0.19) - q[2] >= 0.21
+                                       or q[1] - (y + 0.19) >= 0.21 or (y - 0.19) - q[3] >= 0.21 for q in m2):
+                xs += 0.05
+            assert xs < span[n][1] + 1.4, "mlsa: no room for %s's Metal2 pad" % n
+            b = xs + 0.15
+            for v in ("Via1", "Via2"):
+                box(cell, v, xs - 0.095, y - 0.095, xs + 0.095, y + 0.095)
+            add("Metal2", n, xs - 0.19, y - 0.19, xs + 0.19, y + 0.19)  # M2.d area
+            add("Metal3", n, xs - 0.15, y - 0.1, W, y + 0.1)
+            geo["tracks"][n] = [(xs - 0.15, W, y)]
+        add("Metal1", n, a, y - 0.105, b, y + 0.105)
+    # ML: a stack from its track to Metal4, up or down to its Metal5 line at y5 (the cells')
+    y = ty["ML"]
+    for v in ("Via1", "Via2", "Via3"):
+        box(cell, v, x_ml - 0.095, y - 0.095, x_ml + 0.095, y + 0.095)
+    add("Metal2", "ML", x_ml - 0.15, y - 0.1, x_ml + 0.65, y + 0.1)   # M2.d area along the track
+    add("Metal3", "ML", x_ml - 0.15, y - 0.1, x_ml + 0.65, y + 0.1)
+    add("Metal4", "ML", x_ml - 0.1, min(y, y5) - 0.145, x_ml + 0.1, max(max(y, y5) + 0.145, min(y, y5) + 0.8))
+    box(cell, "Via4", x_ml - 0.095, y5 - 0.095, x_ml + 0.095, y5 + 0.095)
+    add("Metal5", "ML", 0.0, y5 - 0.1, x_ml + 0.3, y5 + 0.1)
+    add("Metal3", "VREF", x_vref - 0.15, y_vref - 0.1, W, y_vref + 0.1)
+    geo["tracks"]["VREF"] = [(x_vref - 0.15, W, y_vref)]
+    for (layer, n), bs in shapes.items():
+        close(cell, layer, bs)
+    return cell, geo
+
+
 def cells():
     """Draws camcell, camcell_weak and mlsa once; returns them with their geometry."""
     # camcell: width from its widest row; ports BL left, SL and SLB near the middle, BLB right
@@ -648,11 +852,12 @@ def cells():
     W = max(W, round(g0 + 9 * PITCH + 0.25, 3))
     grid = [round(g0 + k * PITCH, 3) for k in range(int((W - 0.2 - g0) / PITCH) + 1)]  # draw_block's
     # the storage nodes' columns beside the bit lines, VSS between the search lines, the matchline's
-    # short column between q and a free track: SL and SLB run beside quiet lines, not beside q,
-    # qb or ML
+    # via stack between q and a free track: SL and SLB run beside quiet lines, not beside q, qb or
+    # ML. The stack's 0.38 um square Metal4 pad sits 0.21 um from q's column (0.08 off the grid);
+    # a 0.8 um stub on the grid, 0.22 from it, gave 0.18 fF of ML on q a cell
     cols = {"BL": grid[0], "SL": grid[len(grid) // 2 - 1], "SLB": grid[len(grid) // 2 + 1],
             "BLB": grid[-1]}
-    cols_at = {"q": grid[1], "qb": grid[-2], "VSS": grid[len(grid) // 2], "ML": grid[2]}
+    cols_at = {"q": grid[1], "qb": grid[-2], "VSS": grid[len(grid) // 2], "ML": grid[2] + 0.08}
     cam, cg = draw_block("camcell", [(cam_c, False), (cam_n, False), (cam_p, True)], width=W,
                          full={(1, "g"): ["WL"], (0, "sd"): ["VSS"], (1, "sd"): ["VSS"], (2, "sd"): ["VDD"]},
                          near={(0, "sd"): ["ML"]}, cols_fixed=cols, cols_at=cols_at, m5=["ML"],
@@ -674,49 +879,7 @@ def cells():
             sorted(t[2] for t in cg["tracks"][n] if t[0] == 0.0 or n == "ML"), n
     assert (wg["W"], wg["H"], wg["m5"]) == (cg["W"], cg["H"], cg["m5"])
     assert all(wg["cols"][n] == cg["cols"][n] for n in ("BL", "BLB", "SL", "SLB"))
-    # mlsa: the input pair common-centroid (XM1 and XM2 each as two parallel halves, ABBA),
-    # between two dummies of a half's size (all terminals on VSS), so every half has neighbours of
-    # its own size at the same spacing; the tail (ng=2) as two halves and the latch pairs
-    # mirror-symmetric about the same axis, in both rows
-    def dum(i):  # the size of one pair finger
-        return N("DUM%d" % i, "VSS", "VSS", "VSS", 0.75, 0.40)
-    sa_n = [
-        Dev("TAPS1", "ptap1", ["VSS"]),
-        N("XMKN", "kg", "VSS", "ML", 0.15, 0.13), N("XMB1N", "VSS", "sb", "STROBE", 0.50, 0.13),
-        N("XMB2N", "sd", "VSS", "sb", 1.20, 0.13),
-        N("XMS4", "VSS", "s1", "on", 1.00, 0.13), N("XMS3", "s1", "MATCH", "qb", 1.00, 0.13, share=True),
-        N("XMD1", "sd", "sd", "g1", 0.50, 0.40), N("XMTa", "VSS", "tail", "sd", 1.00, 0.13),
-        Dev("XM3", "nmos", ["x1", "on", "x1", "op"], 1.60, 0.20, 2), dum(1),
-        N("XM1a", "tail", "x1", "g1", 0.75, 0.40), N("XM2a", "x2", "tail", "g2", 0.75, 0.40),
-        N("XM2b", "tail", "x2", "g2", 0.75, 0.40), N("XM1b", "x1", "tail", "g1", 0.75, 0.40),
-        dum(2), Dev("XM4", "nmos", ["x2", "op", "x2", "on"], 1.60, 0.20, 2),
-        N("XMTb", "tail", "VSS", "sd", 1.00, 0.13), N("XMD2", "sd", "sd", "g2", 0.50, 0.40),
-        N("XMS7", "qb", "s2", "MATCH", 1.00, 0.13), N("XMS8", "s2", "VSS", "op", 1.00, 0.13, share=True),
-        Dev("TAPS2", "ptap1", ["VSS"]),
-    ]
-    sa_p = [
-        P("XMPC", "ML", "VDD", "PRE_B", 0.80, 0.13), P("XMK", "VDD", "ML", "kg", 0.15, 0.50),
-        P("XMKP", "kg", "VDD", "ML", 0.15, 0.13), P("XMB1P", "VDD", "sb", "STROBE", 1.00, 0.13),
-        Dev("XMB2P", "pmos", ["VDD", "sd", "VDD", "sb"], 2.40, 0.13, 2),
-        Dev("TAPS3", "ntap1", ["VDD"]),
-        P("XMJ1", "ML", "ML", "sb", 0.25, 0.13), P("XMI1", "ML", "g1", "STROBE", 0.50, 0.13),
-        P("XMR3", "x1", "VDD", "sd", 0.30, 0.13), P("XMR1", "VDD", "on", "sd", 0.30, 0.13),
-        P("XMS2", "MATCH", "VDD", "qb", 0.30, 0.13), P("XMS1", "VDD", "MATCH", "on", 1.00, 0.13),
-        Dev("XM5", "pmos", ["VDD", "on", "VDD", "op"], 1.60, 0.20, 2),
-        Dev("TAPS4", "ntap1", ["VDD"]),
-        Dev("XM6", "pmos", ["VDD", "op", "VDD", "on"], 1.60, 0.20, 2),
-        P("XMS5", "qb", "VDD", "op", 1.00, 0.13), P("XMS6", "VDD", "qb", "MATCH", 0.30, 0.13),
-        P("XMR2", "op", "VDD", "sd", 0.30, 0.13), P("XMR4", "VDD", "x2", "sd", 0.30, 0.13),
-        P("XMI2", "g2", "VREF", "STROBE", 0.50, 0.13), P("XMJ2", "VREF", "VREF", "sb", 0.25, 0.13),
-    ]
-    sa, sg = draw_block("mlsa", [(sa_n, False), (sa_p, True)],
-                        axis={0: ("XM2a", "XM2b"), 1: ("TAPS4", "TAPS4")},
-                        pairs=[("g1", "g2"), ("x1", "x2"), ("on", "op"), ("s1", "s2"), ("MATCH", "qb")],
-                        twins=["VSS", "sd", "tail"],
-                        shield={(0, "g"): "VSS", (0, "sd"): "VSS", (1, "sd"): "VDD", (1, "g"): "VDD"},
-                        full={(0, "sd"): ["VSS"], (1, "sd"): ["VDD"]}, m1local=True,
-                        east={"PRE_B": (1, "g"), "STROBE": (1, "g"), "VREF": (1, "sd"), "MATCH": (0, "g")},
-                        split=2.0, m5_fixed={"ML": cg["m5"]["ML"]}, whole=("g1", "g2", "x1", "x2"))
+    sa, sg = draw_mlsa(cg["H"], cg["m5"]["ML"])
     return (cam, cg), (wk, wg), (sa, sg)
 
 
