@@ -13,11 +13,11 @@ columns; WL, VDD and VSS are full-width Metal3 tracks, and the matchline runs on
 own short Metal3 track and on into mlsa, so cells abut into the row and rows stack into the array
 at the cell's height.
 Style, mlsa: drawn with local wiring by its own function (draw_mlsa; the reasons are at its
-head): an nmos and a pmos row facing one channel, each net one short Metal1 (or, with no gate,
-Metal3) track there with stubs straight from its terminals, the StrongARM mirror-symmetric about
-the input pair. Its ports: ML on Metal5 from the west, PRE_B, STROBE, VREF and MATCH on Metal3 to
-the row's east edge, and the supplies on rails that end on two Metal4 straps there (their width is
-argued at STRAP_W).
+head): an nmos and a pmos row facing one channel (the pmos row at the bottom, see FLIP), each
+net one short Metal1 (or, with no gate, Metal3) track there with stubs straight from its
+terminals, the StrongARM mirror-symmetric about the input pair. Its ports: ML on Metal5 from
+the west, PRE_B, STROBE, VREF and MATCH on Metal3 to the row's east edge, and the supplies on
+rails that end on two Metal4 straps there (their width is argued at STRAP_W).
 Neighbours that share a net of the same width share their diffusion strip (Dev share=True), and a
 net wired by such a strip alone (camcell n1, n2; mlsa s1, s2) gets no metal.
 Device sizes are the schematics' (spice/camcell.sp, spice/camcell_weak.sp, spice/mlsa.sp), where
@@ -25,6 +25,7 @@ the reasons stand. Only the drawing of a few mlsa devices differs, as parallel p
 merges back: XM1, XM2 and XMT as two devices each (common centroid, split tail), XM3 to XM6 and
 XMB2N in two fingers and XMB2P in three where the schematic has one (fingers of 1 um at most).
 """
+import math
 import os
 import sys
 
@@ -44,10 +45,12 @@ GAP = 0.30          # Activ to Activ between devices (Act.b 0.21; keeps M1/M2 pa
 TAPGAP = 0.45       # tap active to a device active (pSD/nSD and NWell margins)
 STUB = 0.45         # pad to first track (Metal2 stub 0.435 + STUB long at least: M2.d 0.144 um2)
 EDGE = 0.25         # outer track to the channel's edge: 0.3 between tracks of abutting channels
-NEAR_DROP = 0.45    # a near track (camcell's matchline) this much nearer its row than the first
-#                     track (its Metal2 stub 0.84 um long, M2.d asks 0.72): 0.67 um from the next
-#                     track's Metal3 instead of 0.22 (the matchline piece beside the VSS rail took
-#                     0.24 fF a cell)
+NEAR_DROP = 0.80    # a near track (camcell's matchline) this much nearer its row than the first
+#                     track: 1.02 um from the next track's Metal3 (VSS) instead of 0.22, and the
+#                     Metal5 line above it as low, over the compare row; its Metal2 stub 0.49 um
+#                     long, so 0.30 wide (M2.d 0.144 um2). Matchline measured (fF, 16 cells and
+#                     mlsa): 18.36 at 0.45 (stub 0.84 long), 18.01 at 0.57, 17.77 at 0.70, 17.65
+#                     at 0.80, 17.66 at 0.90, 17.89 at 1.00 (q's and qb's share grows)
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -321,7 +324,10 @@ def draw_block(name, rows, width, full=None, cols_fixed=None, m5=(), near=None, 
             box(cell, "Metal1", x - 0.125, Y(r, yl - 0.185), x + 0.125, Y(r, yl + 0.185))  # M1.d area
             box(cell, "Via1", x - 0.095, Y(r, yl - 0.095), x + 0.095, Y(r, yl + 0.095))
             end = ty + (0.145 if not geo_rows[r][2] else -0.145)
-            box(cell, "Metal2", x - 0.1, Y(r, yl - 0.145), x + 0.1, end)
+            # a stub under 0.72 um (a near track's) is widened to M2.d's 0.144 um2
+            ln = abs(end - Y(r, yl - 0.145))
+            hw = 0.1 if ln > 0.72 - 1e-6 else math.ceil(0.072 / ln / 0.005 - 1e-6) * 0.005
+            box(cell, "Metal2", x - hw, Y(r, yl - 0.145), x + hw, end)
         else:
             hw = max(0.15, (p[2] - p[0]) / 2)
             box(cell, "GatPoly", p[0] + xo, Y(r, YG), p[2] + xo, Y(r, p[1]))
@@ -401,7 +407,8 @@ CAM_C_SHIFT = 0.25
 # ---------------------------------------------------------------- mlsa (spice/mlsa.sp)
 # Drawn by its own rules, not by the router: wiring is local, so that the StrongARM's nodes carry
 # little more than their devices. Two device rows face each other across one channel: nmos below
-# (active tops on one line), pmos above (active bottoms on one line), VSS and VDD as rails on the
+# (active tops on one line), pmos above (active bottoms on one line), as drawn here and in the
+# coordinates below (the finished cell is then turned upside down, see FLIP), VSS and VDD as rails on the
 # outer sides, reached by the source strips' own Metal1 (no via, no track). In the channel every
 # net has one track spanning just its terminals: a gate climbs to it on its own poly, a drain on
 # a Metal2 stub. Fingers of one device, and the gates of XMR1/XMR3 and XMR2/XMR4 across their
@@ -434,17 +441,29 @@ TR0 = 0.51      # active edge to the nearest track: contact pad 0.36 from the ga
 FMAX = 1.0      # widest finger: low rows leave the channel room for its tracks in the cell's height
 RAIL = 0.30     # rail width on Metal1..3: not a wide line (M1.e above 0.30, Mn.e above 0.39)
 RAILGAP = 0.45  # tap active to device active (pSD/nSD and NWell margins, as TAPGAP)
-XIN = 1.7       # west margin: room for ML's via stack (Metal2/3 pads 0.8 um long) before XMKN
+XIN = 0.7       # west margin (1.7 until ML's via stack moved east to its first terminal: the
+#                 row 1.0 um shorter, matchline 17.56 -> 17.54 fF)
 XOUT = 1.8      # east margin: the ports' via stacks after the buffer
 TIE = ("XM3", "XM4", "XMD1", "XMD2")  # nmos whose outer strips join under the row (Metal1 loop)
 PAIRGATE = {"XMR1": "XMR3", "XMR2": "XMR4"}  # a device whose gate joins its neighbour's (poly)
-# the input pair's halves joined under the row (two bands of equal length, see draw_mlsa_at): x1
+# the input pair's halves joined under the row (two bands, see draw_mlsa_at): x1
 # and g1 then reach the channel from XM1a alone, west of the axis, x2 and g2 from XM2b alone,
 # east of it, so each pair's tracks no longer overlap and take one height (the same stubs)
 JOINED = {("XM1b", "x1"), ("XM1b", "g1"), ("XM2a", "x2"), ("XM2a", "g2")}
-PAIRROOM = 0.8  # the nmos row raised by this much: room for the two bands under the pair, 0.47
-#                 um apart and from the VSS rail (measured, x1/x2: 5.20/4.71 fF with both
-#                 spaces at 0.18 um, 4.50/4.13 fF at 0.47)
+PAIRROOM = 1.35 # the nmos row raised by this much: room for the two bands under the pair, 0.47
+#                 um apart, band B 0.70 um above the VSS rail (measured with the pair at 1.5 um,
+#                 x1/x2: 5.20/4.71 fF with both spaces at 0.18 um, 4.50/4.13 fF at 0.47; at
+#                 2.0 um, band B x1: 4.61/4.17 with it 0.40 above the rail, 4.43/4.16 at 0.70)
+
+BANDB = 1.10    # band B (x2) reaches this far beyond the inner x2 strips, short of band A's ends
+#                 (x1): x1's strips face the dummies' VSS strips, x2's each other, so equal bands
+#                 left x2 0.17 fF over x1; measured x1/x2 (fF): 4.07/3.85 at 0.15, 4.10/3.99 at
+#                 0.6, 4.13/4.11 at 1.0, 4.14/4.14 at 1.1
+
+FLIP = True     # mlsa drawn upside down (pmos row and VDD rail at the bottom): ML's track, among
+#                 the pmos drains, then lies 1.7 um above the cells' Metal5 line instead of 5.1 um
+#                 (its Metal4 drop shorter; measured with NEAR_DROP 0.45, when the line lay 0.35
+#                 um higher: matchline 18.54 -> 18.36 fF)
 
 
 class Cyclic(Exception):
@@ -456,14 +475,14 @@ def sa_rows(spread=0.0):
     """The two device rows (schematic sizes from spice/mlsa.sp; XM3..XM6 in two fingers, XMB2N
     and XMB2P folded to keep fingers at FMAX or under; XM1, XM2 and XMT as two halves)."""
     def dum(i):  # the size of one pair finger, every terminal on VSS
-        return N("DUM%d" % i, "VSS", "VSS", "VSS", 0.75, 0.40)
+        return N("DUM%d" % i, "VSS", "VSS", "VSS", 1.00, 0.40)
     sa_n = [
         N("XMKN", "VSS", "kg", "ML", 0.15, 0.13),
         N("XMD1", "sd", "sd", "g1", 0.50, 0.40), N("XMTa", "VSS", "tail", "sd", 1.00, 0.13),
         N("XMS4", "VSS", "s1", "on", 1.00, 0.13), N("XMS3", "s1", "MATCH", "qb", 1.00, 0.13, share=True),
         Dev("XM3", "nmos", ["x1", "on", "x1", "op"], 1.60, 0.20, 2), dum(1),
-        N("XM1a", "x1", "tail", "g1", 0.75, 0.40), N("XM2a", "tail", "x2", "g2", 0.75, 0.40, share=True),
-        N("XM2b", "x2", "tail", "g2", 0.75, 0.40), N("XM1b", "tail", "x1", "g1", 0.75, 0.40, share=True),
+        N("XM1a", "x1", "tail", "g1", 1.00, 0.40), N("XM2a", "tail", "x2", "g2", 1.00, 0.40, share=True),
+        N("XM2b", "x2", "tail", "g2", 1.00, 0.40), N("XM1b", "tail", "x1", "g1", 1.00, 0.40, share=True),
         dum(2), Dev("XM4", "nmos", ["x2", "op", "x2", "on"], 1.60, 0.20, 2),
         N("XMS7", "qb", "s2", "MATCH", 1.00, 0.13), N("XMS8", "s2", "VSS", "op", 1.00, 0.13, share=True),
         N("XMTb", "tail", "VSS", "sd", 1.00, 0.13), N("XMD2", "sd", "sd", "g2", 0.50, 0.40),
@@ -627,7 +646,10 @@ def draw_mlsa_at(H_max, y5, spread):
         if t[4] in chan:
             a, b = ivs.get(t[4], (1e9, -1e9))
             ivs[t[4]] = (min(a, t[1]), max(b, t[1]))
-    x_ml = 0.55      # ML's via stack
+    # ML's via stack 0.6 um west of its first terminal: its Metal1 track no longer runs on to
+    # the cell's west end beside sd and PRE_B (measured: matchline 17.65 fF with the stack at
+    # x = 0.55 um, 1.9 um west of that terminal, 17.56 fF at 0.6 um)
+    x_ml = max(0.55, ivs["ML"][0] - 0.6)
     # a net of drains and sources only (no gate) takes Metal3 on its track, over other nets'
     # Metal1 ones: the channel needs fewer tracks. An east port with a gate changes from Metal1
     # to Metal3 within 1.4 um east of its last terminal (where a Metal2 pad fits between the
@@ -753,11 +775,12 @@ def draw_mlsa_at(H_max, y5, spread):
             for x in (sx[0], sx[-1]):
                 add("Metal1", d.nets[0], x - 0.08, y0 - 0.45, x + 0.08, y0 + 0.1)
             add("Metal1", d.nets[0], sx[0] - 0.08, y0 - 0.45, sx[-1] + 0.08, y0 - 0.25)
-    # the pair (JOINED): under it two bands as long as the pair, one for each half, each a Metal1
-    # line over a poly line: x2 over g2 just under the pair, x1 over g1 below that. x2 and g2
-    # drop to theirs on Metal1 and poly, x1 on Metal2 (crossing x2's band) and g1 on poly
-    # passing 0.26 um beyond the ends of g2's line, so each node of a pair gets the same kind and
-    # length of wire there
+    # the pair (JOINED): under it two bands, each a Metal1 line over a poly line. Band A, as long
+    # as the pair: x1 (outer strips, dropping on Metal1) over g2 (inner gates, on poly), just
+    # under the pair. Band B, 0.47 um below: x2 (inner strips, dropping on Metal2 across band A)
+    # over g1 (outer gates, on poly passing 0.26 um beyond the ends of g2's line). x1's strips
+    # face the dummies' VSS strips and x2's each other, so x2's band is the lower one, nearer the
+    # rail, and shortened to BANDB beyond its strips until x1 and x2 carry the same wire
     (d1a, o1a), (d1b, o1b), (d2a, o2a), (d2b, o2b) = (pos[n] for n in ("XM1a", "XM1b", "XM2a", "XM2b"))
     y0 = yN - d1a.top
 
@@ -767,20 +790,21 @@ def draw_mlsa_at(H_max, y5, spread):
     def gx(d, xo):
         return [t[0] + xo for t in d.terminals() if t[2] == "g"][0]
     xa, xb, ga, gb = sx(d1a, o1a, "x1"), sx(d1b, o1b, "x1"), gx(d1a, o1a), gx(d1b, o1b)
-    add("Metal1", "x2", xa - 0.15, y0 - 0.52, xb + 0.15, y0 - 0.31)      # band A (0.31 clear of
+    x2a, x2b = sx(d2a, o2a, "x2"), sx(d2b, o2b, "x2")
+    add("Metal1", "x1", xa - 0.15, y0 - 0.52, xb + 0.15, y0 - 0.31)      # band A (0.31 clear of
     add("GatPoly", "g2", ga + 0.34, y0 - 0.52, gb - 0.34, y0 - 0.36)     # the strips, 0.18 of the
-    for x in (sx(d2a, o2a, "x2"), sx(d2b, o2b, "x2")):                    # gates' ends)
-        add("Metal1", "x2", x - 0.08, y0 - 0.52, x + 0.08, y0 + 0.1)
+    for x in (xa, xb):                                                    # gates' ends)
+        add("Metal1", "x1", x - 0.08, y0 - 0.52, x + 0.08, y0 + 0.1)
     for x in (gx(d2a, o2a), gx(d2b, o2b)):
         add("GatPoly", "g2", x - 0.08, y0 - 0.52, x + 0.08, y0 - 0.13)
-    add("Metal1", "x1", xa - 0.15, y0 - 1.20, xb + 0.15, y0 - 0.99)      # band B, 0.47 under A
+    add("Metal1", "x2", x2a - BANDB, y0 - 1.20, x2b + BANDB, y0 - 0.99)  # band B, 0.47 under A
     add("GatPoly", "g1", ga - 0.08, y0 - 1.15, gb + 0.08, y0 - 0.99)
     yc = y0 + d1a.top / 2
-    for x in (xa, xb):
-        add("Metal1", "x1", x - 0.125, yc - 0.185, x + 0.125, yc + 0.185)
-        add("Metal2", "x1", x - 0.1, y0 - 1.24, x + 0.1, yc + 0.145)
+    for x in (x2a, x2b):
+        add("Metal1", "x2", x - 0.125, yc - 0.185, x + 0.125, yc + 0.185)
+        add("Metal2", "x2", x - 0.1, y0 - 1.24, x + 0.1, yc + 0.145)
         box(cell, "Via1", x - 0.095, y0 - 1.19, x + 0.095, y0 - 1.00)
-    box(cell, "Via1", xb - 0.095, yc - 0.095, xb + 0.095, yc + 0.095)  # (xa's is its stub's)
+    box(cell, "Via1", x2a - 0.095, yc - 0.095, x2a + 0.095, yc + 0.095)  # (x2b's is its stub's)
     for x in (ga, gb):
         add("GatPoly", "g1", x - 0.08, y0 - 1.15, x + 0.08, y0 - 0.13)
     # dummies: their strips and gate contact joined to the rail in one Metal1 piece
@@ -826,18 +850,23 @@ def draw_mlsa_at(H_max, y5, spread):
             geo["tracks"][n] = [(xs - 0.15, W, y)]
         add("Metal1", n, a, y - 0.105, b, y + 0.105)
     # ML: a stack from its track to Metal4, up or down to its Metal5 line at y5 (the cells')
-    y = ty["ML"]
+    y, yl5 = ty["ML"], H - y5 if FLIP else y5  # (yl5: y5 before the flip below)
     for v in ("Via1", "Via2", "Via3"):
         box(cell, v, x_ml - 0.095, y - 0.095, x_ml + 0.095, y + 0.095)
     add("Metal2", "ML", x_ml - 0.15, y - 0.1, x_ml + 0.65, y + 0.1)   # M2.d area along the track
     add("Metal3", "ML", x_ml - 0.15, y - 0.1, x_ml + 0.65, y + 0.1)
-    add("Metal4", "ML", x_ml - 0.1, min(y, y5) - 0.145, x_ml + 0.1, max(max(y, y5) + 0.145, min(y, y5) + 0.8))
-    box(cell, "Via4", x_ml - 0.095, y5 - 0.095, x_ml + 0.095, y5 + 0.095)
-    add("Metal5", "ML", 0.0, y5 - 0.1, x_ml + 0.3, y5 + 0.1)
+    add("Metal4", "ML", x_ml - 0.1, min(y, yl5) - 0.145, x_ml + 0.1,
+        max(max(y, yl5) + 0.145, min(y, yl5) + 0.8))
+    box(cell, "Via4", x_ml - 0.095, yl5 - 0.095, x_ml + 0.095, yl5 + 0.095)
+    add("Metal5", "ML", 0.0, yl5 - 0.1, x_ml + 0.3, yl5 + 0.1)
     add("Metal3", "VREF", x_vref - 0.15, y_vref - 0.1, W, y_vref + 0.1)
     geo["tracks"]["VREF"] = [(x_vref - 0.15, W, y_vref)]
     for (layer, n), bs in shapes.items():
         close(cell, layer, bs)
+    if FLIP:  # upside down: the pmos row and its ML drains at the bottom, near the cells' ML line
+        cell.transform(db.Trans(db.Trans.M0, db.Vector(0, g5(H))))
+        geo["tracks"] = {n: [(a, b, round(H - y, 3)) for a, b, y in ts] for n, ts in geo["tracks"].items()}
+        geo["ty"] = {n: round(H - y, 3) for n, y in ty.items()}
     return cell, geo
 
 
@@ -853,11 +882,14 @@ def cells():
     grid = [round(g0 + k * PITCH, 3) for k in range(int((W - 0.2 - g0) / PITCH) + 1)]  # draw_block's
     # the storage nodes' columns beside the bit lines, VSS between the search lines, the matchline's
     # via stack between q and a free track: SL and SLB run beside quiet lines, not beside q, qb or
-    # ML. The stack's 0.38 um square Metal4 pad sits 0.21 um from q's column (0.08 off the grid);
-    # a 0.8 um stub on the grid, 0.22 from it, gave 0.18 fF of ML on q a cell
+    # ML. The stack's 0.38 um square Metal4 pad sits 0.39 um from q's column and 0.29 from SL's
+    # (0.26 off the grid), which gave the least matchline (measured, fF for 16 cells and mlsa,
+    # NEAR_DROP 0.45: 19.16 at 0.21 from q, 18.74 at 0.30, 18.60 at 0.34, 18.54 at 0.39, 18.58
+    # at 0.44; NEAR_DROP 0.80: 17.73 at 0.33, 17.65 at 0.39, 17.71 at 0.45; q's share falls, SL's
+    # rises); a 0.8 um stub on the grid, 0.22 from q, gave 0.18 fF on q a cell
     cols = {"BL": grid[0], "SL": grid[len(grid) // 2 - 1], "SLB": grid[len(grid) // 2 + 1],
             "BLB": grid[-1]}
-    cols_at = {"q": grid[1], "qb": grid[-2], "VSS": grid[len(grid) // 2], "ML": grid[2] + 0.08}
+    cols_at = {"q": grid[1], "qb": grid[-2], "VSS": grid[len(grid) // 2], "ML": grid[2] + 0.26}
     cam, cg = draw_block("camcell", [(cam_c, False), (cam_n, False), (cam_p, True)], width=W,
                          full={(1, "g"): ["WL"], (0, "sd"): ["VSS"], (1, "sd"): ["VSS"], (2, "sd"): ["VDD"]},
                          near={(0, "sd"): ["ML"]}, cols_fixed=cols, cols_at=cols_at, m5=["ML"],
