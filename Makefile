@@ -9,8 +9,8 @@ BUILD      := build
 
 all: netlists cosim layout
 
-# DRAWN ROWS: GDS AND LVS NETLISTS (layout/mlrow.mk), OWN RULE MEASURE (layout/rules.mk)
-layout: mlrow-gds lvs-netlists
+# DRAWN ROWS: GDS (layout/mlrow.mk), OWN RULE MEASURE (layout/rules.mk)
+layout: mlrow-gds
 
 include layout/mlrow.mk
 include layout/rules.mk
@@ -60,9 +60,9 @@ slice: all
 ripple: all
 	signoff sim -j 1 signoff/ottmatchline.toml ripple --corner $(CORNER)
 
-# THE DRAWN ROWS, EXTRACTED, WITH THE PERIPHERY (runs/row.toml: outside sign-off until they pass)
+# THE DRAWN ROWS, EXTRACTED, WITH THE PERIPHERY: THE BENCH row OF signoff/mlrow.toml AT ONE CORNER
 row: all
-	signoff sim -j 1 runs/row.toml row --corner $(CORNER)
+	signoff sim -j 1 signoff/mlrow.toml row --corner $(CORNER)
 
 # PLOTS OF AN ARRAY RUN IN doc/ (needs matplotlib), BY DEFAULT THE SIGN-OFF RUN AT TYPICAL
 PLOT_RUN ?= $(BUILD)/signoff/ottmatchline/spec/array/typical

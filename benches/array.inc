@@ -22,7 +22,10 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 .save v(MATCH0) v(MATCH1) v(MATCH2) v(MATCH3) v(MATCH4) v(MATCH5) v(MATCH6) v(MATCH7)
 .save v(MATCH8) v(MATCH9) v(MATCH10) v(MATCH11) v(MATCH12) v(MATCH13) v(MATCH14) v(MATCH15)
 * reset 44 ns, calibration 19 cycles, 71 operations, the check 2.5 cycles later
-.tran 20p {44n + 94*period} 0 300p
+* Step at most 40 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
+* the sense amplifiers' latches as they fired, and Newton ended in a NaN (doc/design-failures.md,
+* "The delay line's comparator stopped ngspice").
+.tran 20p {44n + 94*period} 0 40p
 
 .control
 set wr_singlescale

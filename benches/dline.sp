@@ -20,7 +20,7 @@ Vc3 cs3 0 pulse({vdd} 0 4n 50p 50p 39.95n 80n)
 Xbc3 code3 cs3 vdd vss sg13g2_buf_1
 
 * DUT
-Xd in code3 code2 code1 code0 out vdd vss dline
+Xd in code3 code2 code1 code0 out vref vdd vss dline
 
 * OUT LOAD: 17 SENSE AMPLIFIERS PLUS 20 FF WIRE
 Xcw out vss cap_cmim w=3.65u l=3.65u

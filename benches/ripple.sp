@@ -23,7 +23,10 @@ Vdd_src vdd_src vdd_trough pulse(0 0.1 {ripple_start} 1n 1n 1.625n 5.25n)
 .save v(xcore.xr1.xc0.q) v(xcore.xr1.xc1.q) v(xcore.xr1.xc2.q) v(xcore.xr1.xc3.q) v(xcore.xr1.xc4.q) v(xcore.xr1.xc5.q) v(xcore.xr1.xc6.q) v(xcore.xr1.xc7.q) v(xcore.xr1.xc8.q) v(xcore.xr1.xc9.q) v(xcore.xr1.xc10.q) v(xcore.xr1.xc11.q) v(xcore.xr1.xc12.q) v(xcore.xr1.xc13.q) v(xcore.xr1.xc14.q) v(xcore.xr1.xc15.q)
 .save v(xcore.xrep.xc0.q) v(xcore.xrep.xc1.q) v(xcore.xrep.xc2.q) v(xcore.xrep.xc3.q) v(xcore.xrep.xc4.q) v(xcore.xrep.xc5.q) v(xcore.xrep.xc6.q) v(xcore.xrep.xc7.q) v(xcore.xrep.xc8.q) v(xcore.xrep.xc9.q) v(xcore.xrep.xc10.q) v(xcore.xrep.xc11.q) v(xcore.xrep.xc12.q) v(xcore.xrep.xc13.q) v(xcore.xrep.xc14.q) v(xcore.xrep.xc15.q)
 * reset 44 ns, calibration 19 cycles, 26 operations, the check 2.5 cycles later
-.tran 20p {44n + 49*period} 0 300p
+* Step at most 40 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
+* the sense amplifiers' latches as they fired, and Newton ended in a NaN (doc/design-failures.md,
+* "The delay line's comparator stopped ngspice").
+.tran 20p {44n + 49*period} 0 40p
 
 .control
 run

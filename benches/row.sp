@@ -20,7 +20,10 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 .save v(VREF) v(xcore.strobe) v(xcore.eval_s) v(xcore.sl0) v(xcore.slb0) v(MATCH0) v(MATCH1)
 .save v(xcore.xr0.ml) v(xcore.xr1.ml) v(xcore.xrep.ml) v(REP_MATCH)
 * reset 44 ns, calibration 19 cycles, 48 operations, the check 2.5 cycles later
-.tran 20p {44n + 72*period} 0 300p
+* Step at most 40 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
+* the sense amplifiers' latches as they fired, and Newton ended in a NaN (doc/design-failures.md,
+* "The delay line's comparator stopped ngspice").
+.tran 20p {44n + 72*period} 0 40p
 
 .control
 run

@@ -110,17 +110,21 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
        crossing, and saturation hides the lost guard step.
      - high
      - ``cal_fail`` is set when the earliest passing code is 15; range checked at that crossing.
-     - ``make crossings``: at ss, 1.32 V, 85 C, VREF 0.76 V the calibration saturates and reports
-       cal_fail, as the case foresaw, with the searches still right at code 15; the range itself is
-       open (``corner_crossings``, ``calibration_range``)
+     - ``make crossings`` with the old delay line: at ss, 1.32 V, 85 C, VREF 0.76 V the calibration
+       saturated and reported cal_fail, as the case foresaw. The delay line now compares its own
+       swing with VREF: the slice at that crossing calibrated to code 11 without cal_fail (schematic
+       rows, one run by hand), and on the extracted rows the corners calibrate to codes 9 to 12,
+       with 16 mismatch samples at fast and fs at 10 to 12 and no cal_fail (trial runs of
+       2026-12-25). The five crossings on the extracted rows are not rerun yet (``corner_crossings``)
    * - S5
      - No bench holds the extracted row to the function, delay and 300 MHz limits.
      - high
      - A bench with the extracted row, real periphery and the replica at the same loads.
-     - mlrow and mlrep drawn, DRC clean and LVS matched; ``benches/row.sp`` (``make row``) on both
-       extracted rows at typical read all 42 searches right but calibrated to code 15 with
-       cal_fail, and the slice on them reached 3.19 ns clock to match at slow, so the macro
-       benches stay on the schematic rows (``mlrow_extracted_bench``, ``mlrow:spec:row_function``)
+     - mlrow and mlrep drawn, DRC clean and LVS matched, redrawn with a locally wired sense
+       amplifier; ``array``, ``array300``, ``slice``, ``ripple`` and ``dynamic`` now simulate both
+       rows extracted, and the bench ``row`` joins ``signoff/mlrow.toml``: at typical 0 errors over
+       42 searches at code 11, and the array 0 errors, 1.86 ns (trial runs of 2026-12-25); the
+       other corners and the 300 MHz run are judged in CI
    * - C1
      - The harness generator mapped buffer names with ``string map {we WE_L se SE_L}``, so the
        select outputs became ``SE_LL0`` to ``SE_LL16`` and the core's ``SEL0`` to ``SEL16`` floated.

@@ -383,8 +383,8 @@ def P(name, d, s, g, w, l, ng=1, share=False):
 # VSS n1 ML n2 VSS: n1 and n2 need no wire and ML is a single drain shared by XMC1 and XMC3. The
 # latch pull-downs share their VDD strip, the pull-ups their VSS one.
 cam_c = [
-    N("XMC2", "VSS", "n1", "SL", 0.30, 0.13), N("XMC1", "n1", "ML", "qb", 0.30, 0.13, share=True),
-    N("XMC3", "ML", "n2", "q", 0.30, 0.13, share=True), N("XMC4", "n2", "VSS", "SLB", 0.30, 0.13, share=True),
+    N("XMC2", "VSS", "n1", "SL", 0.60, 0.13), N("XMC1", "n1", "ML", "qb", 0.60, 0.13, share=True),
+    N("XMC3", "ML", "n2", "q", 0.60, 0.13, share=True), N("XMC4", "n2", "VSS", "SLB", 0.60, 0.13, share=True),
     Dev("TAPN", "ptap1", ["VSS"]),
 ]
 cam_n = [
@@ -492,14 +492,14 @@ def sa_rows(spread=0.0):
     sa_p = [
         P("XMPC", "VDD", "ML", "PRE_B", 0.80, 0.13), P("XMK", "ML", "VDD", "kg", 0.15, 0.50),
         P("XMKP", "VDD", "kg", "ML", 0.15, 0.13, share=True),
-        P("XMJ1", "ML", "ML", "sb", 0.25, 0.13), P("XMI1", "ML", "g1", "STROBE", 0.50, 0.13),
+        P("XMJ1", "ML", "ML", "sb", 0.50, 0.13), Dev("XMI1", "pmos", ["ML", "g1", "ML", "STROBE"], 1.00, 0.13, 2),
         P("XMR3", "x1", "VDD", "sd", 0.30, 0.13), P("XMR1", "VDD", "on", "sd", 0.30, 0.13, share=True),
         P("XMS2", "VDD", "MATCH", "qb", 0.30, 0.13), P("XMS1", "MATCH", "VDD", "on", 1.00, 0.13),
         Dev("XM5", "pmos", ["VDD", "on", "VDD", "op"], 1.60, 0.20, 2),
         Dev("XM6", "pmos", ["VDD", "op", "VDD", "on"], 1.60, 0.20, 2, share=True),
         P("XMS5", "VDD", "qb", "op", 1.00, 0.13), P("XMS6", "qb", "VDD", "MATCH", 0.30, 0.13),
         P("XMR2", "op", "VDD", "sd", 0.30, 0.13), P("XMR4", "VDD", "x2", "sd", 0.30, 0.13, share=True),
-        P("XMI2", "g2", "VREF", "STROBE", 0.50, 0.13), P("XMJ2", "VREF", "VREF", "sb", 0.25, 0.13),
+        Dev("XMI2", "pmos", ["VREF", "g2", "VREF", "STROBE"], 1.00, 0.13, 2), P("XMJ2", "VREF", "VREF", "sb", 0.50, 0.13),
         Dev("XMB2P", "pmos", ["sd", "VDD", "sd", "VDD", "sb"], 2.40, 0.13, 3),
         P("XMB1P", "VDD", "sb", "STROBE", 1.00, 0.13),
     ]
@@ -900,7 +900,7 @@ def cells():
     # Its compare row (four l=0.26u gates) is too long for camcell's width with the substrate tap,
     # so camcell_weak has none: the replica's weak cells are bits 15 and 14, and bit 13's tap is
     # within 9 um of both (LU.b: 20 um, judged by layout/rules.py).
-    weak_c = [N(d.name, d.nets[0], d.nets[1], d.nets[2], 0.15, 0.26, share=d.share)
+    weak_c = [N(d.name, d.nets[0], d.nets[1], d.nets[2], 0.30, 0.26, share=d.share)
               for d in cam_c if d.kind == "nmos"]
     wk, wg = draw_block("camcell_weak", [(weak_c, False), (cam_n, False), (cam_p, True)], width=W,
                         full={(1, "g"): ["WL"], (0, "sd"): ["VSS"], (1, "sd"): ["VSS"], (2, "sd"): ["VDD"]},

@@ -25,7 +25,7 @@ proc header {out name outputs} {
     puts $out ""
     puts $out "* PHASE AND STROBE"
     puts $out "Xphase CLK SE_L WE_L pre_b eval_s eval_w lat_b str_en VDD VSS phase"
-    puts $out "Xdline str_en [bus CODE 3 0] strobe VDD VSS dline"
+    puts $out "Xdline str_en [bus CODE 3 0] strobe VREF VDD VSS dline"
     puts $out ""
     puts $out "* COLUMN PERIPHERY"
     for {set i 0} {$i <= $msb} {incr i} {
@@ -34,19 +34,11 @@ proc header {out name outputs} {
     }
 }
 
-proc wires {out word_lines} {
-    global msb
+proc wires {out} {
     puts $out ""
-    puts $out "* WIRE ESTIMATES"
-    puts $out "* Column and word-line wires at 0.2 fF/um until the layout exists: 9 fF a column line, 10 fF a word line."
-    for {set i 0} {$i <= $msb} {incr i} {
-        foreach net [list sl$i slb$i bl$i blb$i] {
-            puts $out "Xcw_$net $net VSS cap_cmim w=2.4u l=2.4u"
-        }
-    }
-    foreach r $word_lines {
-        puts $out "Xcw_wl$r wl$r VSS cap_cmim w=2.52u l=2.52u"
-    }
+    puts $out "* WIRES"
+    puts $out "* The column and word lines are wired inside the drawn rows (layout/mlrow.py), which the"
+    puts $out "* benches simulate as extracted; the slice's colload carries the 14 absent rows' share."
     puts $out ""
     puts $out "* VREF DECAP"
     puts $out "* 4 pF of MIM holds the kickback of 17 sense amplifiers under 10 mV."
@@ -58,10 +50,8 @@ set out [open [file join [file dirname [info script]] core.sp] w]
 header $out core [bus MATCH [expr {$rows - 1}] 0]
 puts $out ""
 puts $out "* WORD LINES"
-set word_lines {}
 for {set r 0} {$r <= $rows} {incr r} {
     puts $out "Xwl$r lat_b SEL$r eval_w wl$r VDD VSS wldrv"
-    lappend word_lines $r
 }
 puts $out ""
 puts $out "* ROWS"
@@ -69,7 +59,7 @@ for {set r 0} {$r < $rows} {incr r} {
     puts $out "Xr$r wl$r [columns $msb] pre_b strobe VREF MATCH$r VDD VSS mlrow"
 }
 puts $out "Xrep wl$rows [columns $msb] pre_b strobe VREF REP_MATCH VDD VSS mlrep"
-wires $out $word_lines
+wires $out
 puts $out ".ends core"
 close $out
 
@@ -97,6 +87,6 @@ for {set r 2} {$r < $rows} {incr r} {
     puts $out "Xsa$r ml$r pre_b strobe VREF match$r VDD VSS mlsa"
     puts $out "Xcml$r ml$r VSS cap_cmim w=4.1u l=4.1u"
 }
-wires $out [list 0 1 $rows]
+wires $out
 puts $out ".ends slice"
 close $out

@@ -1,4 +1,4 @@
-.subckt dline IN CODE3 CODE2 CODE1 CODE0 OUT VDD VSS
+.subckt dline IN CODE3 CODE2 CODE1 CODE0 OUT VREF VDD VSS
 * SWITCH GATE DRIVE
 XMPI0 cb0 CODE0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ static code: minimum
 XMNI0 cb0 CODE0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ static code: minimum
@@ -12,19 +12,28 @@ XMNI3 cb3 CODE3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ static code: minimum
 XMP1S p1 VSS VDD VDD sg13_lv_pmos w=4.00u l=0.30u ng=1 $ long-L starve: code 15 reset < 1 ns
 XMP1 x1 IN p1 VDD sg13_lv_pmos w=2.00u l=0.13u ng=2 $ switch: small drop beside starve
 XMN1 x1 IN n1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 $ switch: small drop beside starve
-XMN1S n1 VDD VSS VSS sg13_lv_nmos w=1.20u l=1.00u ng=1 $ long-L starve: ~140 uA sets the step
+XMN1S n1 VDD VSS VSS sg13_lv_nmos w=0.80u l=1.00u ng=1 $ long-L starve: steps 47-60 ps at typical; 1.2 um ran out of codes at fast
 * SWITCHED LOAD
-XMPT0 x1 cb0 c0 VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 $ unit switch: RC ~20 ps above 0.7 V
-XMC0 VSS c0 VSS VSS sg13_lv_nmos w=0.80u l=0.70u ng=1 $ unit load ~7 fF: one 48 ps step
-XMPT1 x1 cb1 c1 VDD sg13_lv_pmos w=1.40u l=0.13u ng=2 $ weight 2: 2 unit fingers
+XMPT0 x1 cb0 c0 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ unit switch: 0.7 um shortened step 0-1, 1.4 um step 7-8
+XMC0 VSS c0 VSS VSS sg13_lv_nmos w=0.80u l=0.70u ng=1 $ unit load ~7 fF: one step
+XMPT1 x1 cb1 c1 VDD sg13_lv_pmos w=2.00u l=0.13u ng=2 $ weight 2: 2 unit fingers
 XMC1 VSS c1 VSS VSS sg13_lv_nmos w=1.60u l=0.70u ng=2 $ weight 2: 2 unit fingers
-XMPT2 x1 cb2 c2 VDD sg13_lv_pmos w=2.80u l=0.13u ng=4 $ weight 4: 4 unit fingers
+XMPT2 x1 cb2 c2 VDD sg13_lv_pmos w=4.00u l=0.13u ng=4 $ weight 4: 4 unit fingers
 XMC2 VSS c2 VSS VSS sg13_lv_nmos w=3.20u l=0.70u ng=4 $ weight 4: 4 unit fingers
-XMPT3 x1 cb3 c3 VDD sg13_lv_pmos w=5.60u l=0.13u ng=8 $ weight 8: 8 unit fingers
+XMPT3 x1 cb3 c3 VDD sg13_lv_pmos w=8.00u l=0.13u ng=8 $ weight 8: 8 unit fingers
 XMC3 VSS c3 VSS VSS sg13_lv_nmos w=6.40u l=0.70u ng=8 $ weight 8: 8 unit fingers
-* RESTORING INVERTER
-XMP2 x2 x1 VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=3 $ 7:1 skew: trip ~0.7 V, drives 9 um nand
-XMN2 x2 x1 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 $ weak: resets x2 only
+* COMPARATOR OF x1 WITH VREF: x1 FALLS BY THE MATCHLINE'S OWN SWING, VDD - VREF
+* The mirror's output is x2 itself, the NAND's 9 um input: no small high-gain node between
+* the pair and the NAND (see doc/design-failures.md, "A delay line that tracks the matchline swing").
+XMCA x2 x1 ct VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 $ x1 side pulls x2: 1 um with a 0.5 um tail gave step ratio 1.77
+XMCB da VREF ct VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 $ VREF side: equal to XMCA, trips at x1 = VREF
+XMCT ct IN VSS VSS sg13_lv_nmos w=2.00u l=0.30u ng=1 $ tail: current only while IN high
+XMLA da da VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1 $ mirror diode: da low impedance
+XMLB x2 da VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1 $ 1:1 mirror: x2 rises once x1 < VREF
+* x2 HELD LOW WHILE IN IS LOW (tail off, mirror off)
+XMRP inb IN VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ IN inverse: minimum, drives one 0.3 um gate
+XMRN inb IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ IN inverse: minimum, drives one 0.3 um gate
+XMRD x2 inb VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ reset: holds x2 low while IN is low
 * AND WITH IN
 XMPA1 nd x2 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ nand: x2 falls only in reset
 XMPA2 nd IN VDD VDD sg13_lv_pmos w=6.00u l=0.13u ng=6 $ nand: OUT falls fast after IN

@@ -21,8 +21,6 @@ xc3 WL BL3 BLB3 SL3 SLB3 ml VDD VSS camcell
 xc2 WL BL2 BLB2 SL2 SLB2 ml VDD VSS camcell
 xc1 WL BL1 BLB1 SL1 SLB1 ml VDD VSS camcell
 xc0 WL BL0 BLB0 SL0 SLB0 ml VDD VSS camcell
-* ML WIRE ESTIMATE
-XCml ml VSS cap_cmim w=2.58u l=2.58u
 * SENSE AMPLIFIER
 xsa ml PRE_B STROBE VREF MATCH VDD VSS mlsa
 .ends

@@ -32,43 +32,49 @@ and temperature. The macro runs from 1.08 to 1.32 V and 0 to 85 C.
 
 ## Results
 
-The macro's figures come from the schematic netlists, simulated by `signoff run` in the CI run of
-2026-12-25 on a clean clone (commit 5c5499d), with the kit's corner models. The whole-macro
-benches run ctrl in Icarus through ngspice's d_cosim. The drawn rows (mlrow and the replica mlrep)
-are judged in `signoff/mlrow.toml` in the same run; the macro benches do not simulate their
-extraction yet (see the open items).
+Since commit 5c5499d the benches simulate the drawn rows: `signoff` extracts mlrow and the
+replica mlrep from their layout (`layout/mlrow.py`) with their wiring capacitance, and the
+schematic's wire estimates are gone. The rows were redrawn with a locally wired sense amplifier,
+compare stacks of 0.6 um, 1.0 um input switches and a 2.0 um input pair, and the strobe delay
+line now compares its own swing with VREF (`spice/dline.sp`). The figures marked "trial" come
+from single `signoff sim` runs of 2026-12-25 on the tree of this change (build/exp10, build/exp11,
+named in `doc/design-failures.md`); those marked "CI 5c5499d" are from the last CI run on a clean
+clone, on the schematic rows with wire estimates, and are superseded by the next CI run.
 
 | figure | limit | result | bench, source |
 |---|---|---|---|
-| whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | 0 at typical, slow, fast, sf and fs | `array`, schematic |
-| entries correct: one-bit mismatch at every position, full match, masked bits | 0 errors | 0 at every corner | `array`, schematic |
-| clock to slowest match output | <= 3 ns | 1.49 (typical), 1.98 (slow), 1.41 (fast), 1.64 (sf), 1.63 (fs) | `array`, schematic |
-| supply power, 200 MHz, random keys | <= 1 mW at typical | 0.876 (typical); 0.68 (slow), 1.14 (fast), 0.70 (sf), 1.10 (fs) | `array`, schematic |
-| calibrated code | (3 to 12 aimed) | 11 (typical), 9 (slow), 15 (fast), 8 (sf), 15 (fs) | `array`, schematic |
-| matchline difference at the strobe, 8 mismatch samples a corner | >= 150 mV | at least 828 (typical), 565 (slow), 1189 (fast), 533 (sf), 1201 (fs) | `slice`, schematic |
-| slice decisions, kickback and search-line skew under mismatch | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 1.33 mV on VREF, 6.6 mV on a full-match matchline and 5.5 ps, in all 40 runs | `slice`, schematic |
-| search errors and cell flips under 100 mV ripple | 0 | 0 errors over 22 searches and 0 flips at typical, slow, fast, sf and fs | `ripple`, schematic |
-| sense-amplifier offset sigma, 40 samples | <= 15 mV | 11.1 (typical), 13.2 (slow), 10.4 (fast), 13.5 (sf), 10.2 (fs) | `offset`, schematic |
-| dynamic threshold: matchline against VREF at the first strobe that reads a one-bit mismatch (data row, replica) | >= -150 mV | -103, -41 (typical); -59, -25 (slow); -81, -30 (fast); -43, -19 (sf); -121, -43 (fs) | `dynamic`, schematic |
-| delay-line step ratio, max/min | <= 1.5 | 1.23 (typical), 1.15 (slow), 1.15 (fast), 1.23 (sf), 1.21 (fs) | `dline`, schematic |
-| delay-line code 15 | <= 1.4 ns | 0.94 (typical), 1.19 (slow), 0.80 (fast), 1.15 (sf), 0.90 (fs) | `dline`, schematic |
-| whole pattern at 300 MHz (stretch) | 0 errors | 0 over the 53 searches at typical (clock to match 1.49 ns, 1.32 mW) | `array300`, schematic |
-| drawn rows mlrow and mlrep: kit DRC, LVS | 0 errors, match | 0 errors; 193 devices and 71 ports match in each; 104.21 x 11.83 um (1232 um2) | `signoff/mlrow.toml`, drawn |
+| whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | 0 at typical, code 11 (trial) | `array`, extracted rows |
+| clock to slowest match output | <= 3 ns | 1.86 at typical (trial); slice: 1.73 (typical), 2.43 (slow), 1.59 to 1.69 (fast), 1.97 (sf), 1.87 to 1.94 (fs) | `array`, `slice`, extracted rows |
+| supply power, 200 MHz, random keys | <= 1 mW at typical | **1.57 at typical, missed** (trial; 0.876 on the schematic rows, CI 5c5499d) | `array`, extracted rows |
+| calibrated code | (3 to 12 aimed) | slice: 9 (typical), 12 (slow), 10 to 11 (fast, 8 mismatch samples), 11 (sf), 11 to 12 (fs, 8 samples); no cal_fail | `slice`, extracted rows (trial) |
+| matchline difference at the strobe | >= 150 mV | at least 1287 (fast) and 1295 (fs) over 8 mismatch samples; 1063 (typical), 696 (slow), 708 (sf) without mismatch (trial) | `slice`, extracted rows |
+| slice decisions, kickback and search-line skew | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 2.7 mV on VREF, 12.5 mV on a full-match matchline and 2 ps (trial, five corners without mismatch) | `slice`, extracted rows |
+| the drawn row with the periphery after calibration: one-bit mismatch at each of 16 positions in both polarities, masked bits, full match | 0 errors | 0 at typical, 42 searches, code 11 (trial) | `row` in `signoff/mlrow.toml`, extracted rows |
+| search errors and cell flips under 100 mV ripple | 0 | 0 errors over 22 searches and 0 flips at every corner (CI 5c5499d) | `ripple`, schematic rows |
+| sense-amplifier offset sigma, 40 samples | <= 15 mV | 11.5 at sf with the 2.0 um input pair (trial, build/exp8); 11.1 (typical), 13.2 (slow), 10.4 (fast), 13.5 (sf), 10.2 (fs) with 1.5 um (CI 5c5499d) | `offset`, schematic |
+| dynamic threshold (data row, replica) | >= -150 mV | -103, -41 (typical); -59, -25 (slow); -81, -30 (fast); -43, -19 (sf); -121, -43 (fs) (CI 5c5499d) | `dynamic`, schematic rows |
+| delay-line step ratio, max/min | <= 1.5 | 1.26 (typical), 1.27 (slow), 1.25 (fast), 1.31 (sf), 1.23 (fs) (trial) | `dline`, schematic |
+| delay-line code 15 | <= 1.4 ns | 1.13 (typical), 1.22 (slow), 1.18 (fast), 1.09 (sf), 1.26 (fs) (trial) | `dline`, schematic |
+| whole pattern at 300 MHz (stretch) | 0 errors | 0 at typical (CI 5c5499d) | `array300`, schematic rows |
+| drawn rows mlrow and mlrep: kit DRC, LVS | 0 errors, match | 0 errors, match; 101.01 x 11.93 um (1204.5 um2) each (trial `signoff run --only drc,lvs,pex,faults`) | `signoff/mlrow.toml`, drawn |
 | LU.b and the space beside wide lines (own measure) | 0 | 0 on both rows (TopMetal2 not drawn, so its rule is not judged) | `make rules`, drawn |
-| the drawn row with the periphery after calibration | 0 errors | 1 at typical: 42 searches right, but code 15 with cal_fail (not in sign-off yet) | `benches/row.sp` run once on 2026-12-25 from a scratch configuration like `runs/row.toml` (`make row`), extracted |
 | model against transistors, search delay | <= 15 % | not built yet | `model` |
+
+Extracted wiring of the drawn row (signoff's Magic extraction, fF): matchline 19.7, the sense
+amplifier's on/op 6.3/6.6, x1/x2 4.1/4.1, g1/g2 4.3/3.9, MATCH 6.7; BL 5.3, BLB 5.5, SL 3.35 a
+row; WL 21.5.
 
 The array bench takes its time reference from the clock source ahead of the bench's clock
 buffer, and reads a falling match output at 30 % and a rising one at 70 % of the supply, so
 its delay figure is slightly pessimistic. `doc/calibration.png` and `doc/search.png` are drawn
-from the typical array run of an earlier CI run (commit f481267), whose typical figures are the
-same as this run's. `doc/mlrow_layout.png` shows the end of the
+from the typical array run of an earlier CI run (commit f481267), on the schematic rows with
+the old delay line; they are not redrawn yet. `doc/mlrow_layout.png` shows the end of the
 drawn row with the sense amplifier. The data row's slope at the strobe is 3.9 to 4.8 times the
 replica's, so the sense amplifier reads the data row's mismatch further below VREF; the dynamic
 threshold stays within the specification's 150 mV of matchline difference at every corner.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. That CI run ended SIGNOFF
-OPEN for both configurations, with exit 0: every failing item stands in `signoff/pending`.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The CI run of 5c5499d ended
+SIGNOFF OPEN for both configurations, with exit 0: every failing item stood in `signoff/pending`.
 
 ## Running it
 
@@ -89,7 +95,7 @@ measures LU.b and the wide-line space on both drawn rows (`make rules`) and runs
 After sign-off, `make cpu-times` prints each simulation's CPU time and the sum for each bench.
 
 Other targets: `make slice` (two mismatch samples) and `make ripple` at one corner
-(`CORNER=slow`); `make row`, the drawn rows extracted with the periphery; `make lvs-kit`, the
+(`CORNER=slow`); `make row`, the bench `row` of `signoff/mlrow.toml` at one corner; `make lvs-kit`, the
 kit's own KLayout LVS on both rows; `make mlrow-png`, the layout picture; `make plots` (needs
 matplotlib). The runs too long for CI are `make crossings`, `make drift`, `make replica-open`
 and `make slice-mc`; `RECORD=1` appends their result to `doc/runs.md`.
@@ -136,21 +142,19 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 
 `signoff/pending` holds every open row with its reason; CI prints it after each run. In short:
 
-- The drawn rows are DRC clean and LVS matched, but their extracted wiring (matchline 27.8 fF
-  against the 10 fF estimate, 8 to 17 fF on the sense amplifier's inner nodes) makes the
-  calibration saturate with cal_fail and clock to match reach 3.19 ns at slow. The macro benches
-  therefore still simulate the schematic rows (`mlrow_extracted_bench`), and the drawn row's own
-  row, `row_function`, is open with its bench built (`make row`).
-- The calibrated code is 14 or 15 at fast and fs, and cal_fail shows in some of their mismatch
-  samples (`calibration_range`); the corner crossings at 1.32 V fail the same way
-  (`corner_crossings`). A delay line that tracks the matchline swing is recorded in
-  `doc/design-failures.md`, with three attempts.
+- Supply power: 1.57 mW at typical with the drawn rows extracted, against 1 mW
+  (`ottmatchline:spec:power`); the extracted search-line, matchline and sense-amplifier wiring
+  and the wider compare stacks cost it, and no attempt to cut it has been made yet.
+- The corner crossings have not been rerun since the tracking delay line and the drawn rows
+  (`corner_crossings`); one of them, slow process at 1.32 V, 85 C, VREF 0.76 V, calibrated to
+  code 11 without cal_fail on the schematic rows.
 - The kit's KLayout DRC deck misses part of LU.b and the space between two wide lines, and its
   LVS deck counts the tap cells as devices; both are `tool:` rows, with the own measure and
   Magic/netgen standing in.
 - CI takes longer than aimed at (`ci_time`).
 - The model, the logic bench in Icarus and Verilator, the reset test and the OpenROAD flow on
   ctrl, with their rows, the datasheet, the model and logic faults: not built yet.
-- The runs outside CI are recorded in `doc/runs.md`: replica-open passes (cal_fail = 1), drift
-  passes at tt with 2 samples, the crossings fail as above, and slice-mc has run with 2 samples
-  only; its 100-sample record is open (`slice_mc`).
+- The runs outside CI are recorded in `doc/runs.md`, all before the drawn rows and the tracking
+  delay line: replica-open passed (cal_fail = 1), drift passed at tt with 2 samples, the
+  crossings failed, and slice-mc has run with 2 samples only; its 100-sample record is open
+  (`slice_mc`).

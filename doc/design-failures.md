@@ -213,8 +213,18 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   A trial that reordered the cell's columns cut BL to 3.2 fF a row and its coupling to q from 2.7
   to 0.3 fF, but raised SLB to 4.4 fF and the q to qb coupling to 4.3 fF, and made the cell
   0.42 um taller; it was not taken. Moving devices and lines within the router moved the sense
-  amplifier's nets by 1 to 2 fF only. Open: a sense amplifier wired locally on Metal1 and Metal2
-  with shared diffusion, and a matchline structure in the cell that carries less than 15 fF.
+  amplifier's nets by 1 to 2 fF only.
+- Fix, second: the sense amplifier has a drawing function of its own (layout/mlrow.py,
+  draw_mlsa_at): its two device rows face one channel with one short track a net, gates joined
+  by poly straps and sources by Metal1 loops at the devices, VREF on a line of its own out of the
+  channel, and the amplifier drawn upside down so that the matchline's drop is 1.7 um. In the
+  cell the matchline's Metal3 piece sits 0.8 um from the VSS track, with its Metal4 pad between
+  q's and SL's columns. Extracted (signoff/mlrow.toml, Magic): on/op 6.4/6.6 fF (from 14.9/14.8),
+  sd 7.7 (16.7), MATCH 6.5 (12.2), qb 4.7 (12.9), x1/x2 4.1/4.1 with 0.005 fF between them,
+  the matchline 17.5 fF (27.8). Still above the aims: on/op (about 4 fF; the gates' poly climbs
+  cross the channel), MATCH (5 fF; it runs beside qb) and the matchline (15 fF: 0.88 fF a cell,
+  of which 0.41 is the Metal5 line itself and 0.2 the Metal3 piece and pad that SL's column over
+  the drain forces; under 15 fF needs a new cell floorplan).
 
 ## The extracted row misses the corners
 
@@ -226,8 +236,23 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
 - Cause: the matchline carries 1.5 times the capacitance it had in the schematic, and the sense
   amplifier's internal nodes carry 8 to 17 fF of wire, so the replica crosses VREF later than
   code 15 and the decision takes longer.
-- Fix: open. The macro benches keep the schematic rows with the 10 fF matchline estimate until
-  the row meets the corners; that is the listed item mlrow_extracted_bench.
+- Cause, second part, found with the locally wired row (matchline 17.5 fF, build/exp9, typical):
+  the replica's matchline crossed VREF 1.09 ns after clk and read mismatch only 60 to 70 mV below
+  it. The input switch XMI1 (0.5 um PMOS, gate at 0 V, source at the matchline's 0.75 V) has
+  little overdrive there, and with the 2.0 um input pair its gate node g1 carries about 15 fF, so
+  g1 lags the matchline by an RC of about 60 ps: at the replica's slope of 0.5 to 0.8 V/ns that
+  is 30 to 50 mV, one to two codes.
+- Fix: compare stacks of 0.60 um (from 0.30; the replica's weak stacks 0.30 um at 2x L), the
+  input switches XMI1/XMI2 at 1.0 um (half switches 0.5 um), and the tracking delay line. Trials
+  on copies of the extracted netlist at typical (build/exp9/dbg*): stacks 0.45 um gave code 14,
+  with the 1.0 um switch 13, stacks 0.60 um with it 11. With the rows redrawn so and the
+  tracking delay line, the slice without mismatch calibrated to codes 9, 12, 11, 11 and 10 at
+  typical, slow, fast, sf and fs with no cal_fail, clock to match 1.73, 2.40, 1.69, 1.97 and
+  1.78 ns, matchline difference at least 696 mV, ML kick at most 12.5 mV and VREF kick at most
+  2.7 mV (build/exp10, both rows extracted; typical and fs before the colload and wire-estimate
+  change below). The macro benches now simulate the extracted rows, and the schematic's
+  matchline, column and word-line wire estimates are gone; the slice's colload carries the wire
+  of its 14 absent rows (BL 74, BLB 77, SL and SLB 47 fF, lumped to VSS).
 
 ## A delay line that tracks the matchline swing
 
@@ -251,9 +276,29 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   tracking holds on the drawn row. But the loads added 0.25 ns to every code (code 0 at 0.59 ns,
   code 15 at 1.5 to 1.9 ns, over the delay line's own 1.4 ns bound), clock to match reached
   3.27 ns at slow, and the runs at fast and fs stopped in calibration.
-- Fix: open. The comparator tracks the swing, but its switching meets the same Newton runaway as
-  the latches at power-up. It needs a form that ngspice follows, or a step limit over the strobe
-  window, before it can replace the inverter.
+- Fix: the comparator form below, which tracks the swing and which ngspice follows.
+
+## The delay line's comparator stopped ngspice
+
+- Failed: the comparator delay line of attempt 2 (the mirror's output db into a skewed inverter)
+  stopped the slice at fast 138.35 ns into the run every time; with `set ngdebug` ngspice
+  reported a NaN at node vdd.
+- Cause: db was a high-gain node of a few fF. In the cycle that stopped, ngspice lengthened its
+  step from 16 to 131 ps while db sat at VDD, and the one step that then had to carry db, the
+  inverter, the NAND, the 0.47 pF driver and 17 sense amplifiers switching diverged. The device
+  that made the NaN was not found (a floating-point trap under gdb caught none). With mismatch
+  the same happened with the new form below in 1 of 2 samples at fast and at fs, with steps of
+  130 to 160 ps just before the comparator tripped and the latches fired.
+- Fix: the mirror turned round (diode on the VREF side), so that its output is the NAND's 9 um
+  input x2 itself, with no small high-gain node between the pair and the NAND; x2 is held low
+  while IN is low by a minimum inverter of IN and a 0.3 um NMOS (with the tail and mirror off it
+  had no defined state); pair and mirror 2 um at 0.13 um, the starving device 0.8 um, unit load
+  switches 1.0 um. Slice without mismatch, schematic rows: codes 8, 9, 10, 8 and 10 at typical,
+  slow, fast, sf and fs and 11 at slow process 1.32 V 85 C VREF 0.76 V, no cal_fail; the
+  delay-line bench gives step ratios 1.23 to 1.31 and code 15 at 1.09 to 1.26 ns. The macro
+  benches' step is bounded to 40 ps (from 300 ps), which carried both stopped mismatch samples
+  through (codes 9 and 10, no cal_fail); a smaller step is more accurate, and it moved the
+  typical slice's clock to match by 1.6 % and cost about 20 % more CPU time.
 
 ## The corner crossings
 
@@ -269,3 +314,17 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   confined to the supply ramp.
 - Fix: open, with the calibration range (a delay line that tracks the matchline swing) and a
   guard against the runaway over the strobe window.
+
+## Supply power over its limit with the drawn rows
+
+- Failed: the array at typical on the extracted rows drew 1.57 mW at 200 MHz over the random-key
+  searches (limit 1 mW); on the schematic rows with wire estimates it drew 0.876 mW (trial run
+  build/exp10/ar_typical, 2026-12-25, before the 40 ps step bound).
+- Cause, estimated from the extracted capacitances and not yet measured net by net: each search
+  line now carries about 57 fF of wire over 17 rows (9 fF estimated), each matchline about 45 fF
+  with the 0.6 um stacks (about 25 fF before), and the 17 sense amplifiers about 40 fF of
+  switching inner wire each; together about 0.6 mW at 1.2 V and 200 MHz. The delay line's
+  comparator draws 61 uA on average in its own bench (0.07 mW).
+- Fix: open (`ottmatchline:spec:power`): the search-line wire in the cell (most of it is
+  coupling to q and qb), the sense amplifier's inner wiring, and the stack width against the
+  calibrated code.
