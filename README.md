@@ -52,7 +52,7 @@ clone, on the schematic rows with wire estimates, and are superseded by the next
 | the drawn row with the periphery after calibration: one-bit mismatch at each of 16 positions in both polarities, masked bits, full match | 0 errors | 0 at typical, 42 searches, code 11 (trial) | `row` in `signoff/mlrow.toml`, extracted rows |
 | search errors and cell flips under 100 mV ripple | 0 | 0 errors over 22 searches and 0 flips at every corner (CI 5c5499d) | `ripple`, schematic rows |
 | sense-amplifier offset sigma, 40 samples | <= 15 mV | 11.5 at sf with the 2.0 um input pair (trial, build/exp8); 11.1 (typical), 13.2 (slow), 10.4 (fast), 13.5 (sf), 10.2 (fs) with 1.5 um (CI 5c5499d) | `offset`, schematic |
-| dynamic threshold (data row, replica) | >= -150 mV | -103, -41 (typical); -59, -25 (slow); -81, -30 (fast); -43, -19 (sf); -121, -43 (fs) (CI 5c5499d) | `dynamic`, schematic rows |
+| dynamic threshold (data row, replica) | >= -150 mV | -113, -67 (typical); **-214, -93 (fs), missed** (trial); on the schematic rows -103 to -121 (CI 5c5499d) | `dynamic`, extracted rows |
 | delay-line step ratio, max/min | <= 1.5 | 1.26 (typical), 1.27 (slow), 1.25 (fast), 1.31 (sf), 1.23 (fs) (trial) | `dline`, schematic |
 | delay-line code 15 | <= 1.4 ns | 1.13 (typical), 1.22 (slow), 1.18 (fast), 1.09 (sf), 1.26 (fs) (trial) | `dline`, schematic |
 | whole pattern at 300 MHz (stretch) | 0 errors | 0 at typical (CI 5c5499d) | `array300`, schematic rows |
@@ -145,6 +145,9 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 - Supply power: 1.57 mW at typical with the drawn rows extracted, against 1 mW
   (`ottmatchline:spec:power`); the extracted search-line, matchline and sense-amplifier wiring
   and the wider compare stacks cost it, and no attempt to cut it has been made yet.
+- Dynamic threshold: on the extracted rows the data row's mismatch is read 214 mV below VREF
+  at fs, against -150 mV (`ottmatchline:spec:dynamic_threshold`): its matchline now falls fast
+  at the strobe and the sense amplifier's input lags it by about 80 ps.
 - The corner crossings have not been rerun since the tracking delay line and the drawn rows
   (`corner_crossings`); one of them, slow process at 1.32 V, 85 C, VREF 0.76 V, calibrated to
   code 11 without cal_fail on the schematic rows.

@@ -328,3 +328,16 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
 - Fix: open (`ottmatchline:spec:power`): the search-line wire in the cell (most of it is
   coupling to q and qb), the sense amplifier's inner wiring, and the stack width against the
   calibrated code.
+
+## The data row is read too far below VREF at fs
+
+- Failed: the dynamic bench on the extracted rows read the data row's one-bit mismatch only at a
+  strobe where its matchline stood 214 mV below VREF at fs (limit -150 mV); the replica at 93 mV
+  below; at typical 113 and 67 mV (trial runs build/exp11/dyn_fs and dyn_typical, 2026-12-25).
+- Cause: the 0.6 um stacks make the data row's matchline fall at 2.7 V/ns at the strobe at fs
+  (0.64 V/ns for the replica), and the sense amplifier's input node g1 follows the matchline
+  through the 1.0 um input switch into the 2.0 um input pair and about 4 fF of wire, about
+  80 ps behind; the voltage lag is slope times delay.
+- Fix: open (`ottmatchline:spec:dynamic_threshold`): a faster input switch (wider, or a
+  transmission gate) against the matchline kick, a lighter input node, or stacks that leave a
+  slower slope at the strobe.
