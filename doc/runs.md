@@ -84,3 +84,26 @@ Figures below come from the schematics unless a record says otherwise (each reco
 | slow | 2 of 2 | 581.4 (sample 2) | 0 | 0 | none | 9 to 10 | 1.949 to 1.985 | PASS |
 - ml_difference limit: at least 150 mV; the replica's own margin is not printed by benches/slice.sp.
 
+## 2026-12-25 21:14 UTC: make replica-open (design review R8)
+
+- Command: `signoff sim -j 1 --samples 0 --out build/runs/replica_open/sim runs/replica_open.toml replica_open --corner typical`
+- Commit at the start: 4215eef
+- Corner(s): typical
+- Netlists, as signoff sim said: signoff sim printed no line naming the netlists it simulated
+- Verdict: **FAIL**
+
+- replica_open cal_fail = absent FAIL: replica_open at typical: no run log at build/runs/replica_open/sim/spec/replica_open/typical/run.log
+- signoff sim exited with 2
+
+## 2026-12-25 21:22 UTC: make replica-open (design review R8)
+
+- Command: `signoff sim -j 1 --samples 0 --out build/runs/replica_open/sim runs/replica_open.toml replica_open --corner typical`
+- Commit at the start: 4215eef with uncommitted changes (diff sha1 924b9f4c36) to doc/runs.md, runs/replica_open.py, runs/replica_open.toml
+- Corner(s): typical
+- Netlists, as signoff sim said: Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_1, sg13g2_buf_2, phase, dline and 7 more; runs in build/runs/replica_open/sim/spec
+- Verdict: **PASS**
+
+- replica_open cal_fail = 1 PASS
+- replica_open search_errors = 0 at code 15 PASS
+- replica_open errors = 1 (array_tb counts cal_fail as one), ml_diff_mv = 1188.8, t_search_ns = 2.059
+
