@@ -49,7 +49,7 @@ clone, on the schematic rows with wire estimates, and are superseded by the next
 | calibrated code | (3 to 12 aimed) | slice: 9 (typical), 12 (slow), 10 to 11 (fast, 8 mismatch samples), 11 (sf), 11 to 12 (fs, 8 samples); no cal_fail | `slice`, extracted rows (trial) |
 | matchline difference at the strobe | >= 150 mV | at least 1287 (fast) and 1295 (fs) over 8 mismatch samples; 1063 (typical), 696 (slow), 708 (sf) without mismatch (trial) | `slice`, extracted rows |
 | slice decisions, kickback and search-line skew | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 2.7 mV on VREF, 12.5 mV on a full-match matchline and 2 ps (trial, five corners without mismatch) | `slice`, extracted rows |
-| the drawn row with the periphery after calibration: one-bit mismatch at each of 16 positions in both polarities, masked bits, full match | 0 errors | 0 at typical, 42 searches, code 11 (trial) | `row` in `signoff/mlrow.toml`, extracted rows |
+| the drawn row with the periphery after calibration: one-bit mismatch at each of 16 positions in both polarities, masked bits, full match | 0 errors | 0 at typical, 42 searches, code 11 (trial); signoff counts it as met on the schematic, since the bench's 14 stand-in sense amplifiers are the schematic mlsa (listed open) | `row` in `signoff/mlrow.toml`, extracted rows |
 | search errors and cell flips under 100 mV ripple | 0 | 0 errors over 22 searches and 0 flips at every corner (CI 5c5499d) | `ripple`, schematic rows |
 | sense-amplifier offset sigma, 40 samples | <= 15 mV | 11.5 at sf with the 2.0 um input pair (trial, build/exp8); 11.1 (typical), 13.2 (slow), 10.4 (fast), 13.5 (sf), 10.2 (fs) with 1.5 um (CI 5c5499d) | `offset`, schematic |
 | dynamic threshold (data row, replica) | >= -150 mV | -113, -67 (typical); **-214, -93 (fs), missed** (trial); on the schematic rows -103 to -121 (CI 5c5499d) | `dynamic`, extracted rows |
@@ -148,6 +148,9 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 - Dynamic threshold: on the extracted rows the data row's mismatch is read 214 mV below VREF
   at fs, against -150 mV (`ottmatchline:spec:dynamic_threshold`): its matchline now falls fast
   at the strobe and the sense amplifier's input lags it by about 80 ps.
+- The drawn row's own row, `row_function`: its bench reads every search right on the extracted
+  rows, but its 14 stand-in sense amplifiers are the schematic mlsa, which has no layout of its
+  own yet (`mlrow:spec:row_function`).
 - The corner crossings have not been rerun since the tracking delay line and the drawn rows
   (`corner_crossings`); one of them, slow process at 1.32 V, 85 C, VREF 0.76 V, calibrated to
   code 11 without cal_fail on the schematic rows.
