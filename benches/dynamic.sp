@@ -38,7 +38,7 @@ Xrep 0
 + sl15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + pre_b strobe_rep vref match_rep vdd 0 mlrep
-.ic v(xrow.xc15.q)=0 v(xrow.xc15.qb)={vdd} v(xrep.xc15.q)=0 v(xrep.xc15.qb)={vdd}
+.ic v(xrow.xc15_q)=0 v(xrow.xc15_qb)={vdd} v(xrep.xc15_q)=0 v(xrep.xc15_qb)={vdd}
 
 * LOADS: KIT BUFFER INPUTS, AS THE PERIPHERY'S
 Xlrow lrow match_row vdd 0 sg13g2_buf_1

@@ -19,9 +19,9 @@ Vdd_ramp vdd_trough 0 pwl(0 0 1n {vdd-0.05})
 Vdd_src vdd_src vdd_trough pulse(0 0.1 {ripple_start} 1n 1n 1.625n 5.25n)
 
 .save v(CLK)
-.save v(xcore.xr0.xc0.q) v(xcore.xr0.xc1.q) v(xcore.xr0.xc2.q) v(xcore.xr0.xc3.q) v(xcore.xr0.xc4.q) v(xcore.xr0.xc5.q) v(xcore.xr0.xc6.q) v(xcore.xr0.xc7.q) v(xcore.xr0.xc8.q) v(xcore.xr0.xc9.q) v(xcore.xr0.xc10.q) v(xcore.xr0.xc11.q) v(xcore.xr0.xc12.q) v(xcore.xr0.xc13.q) v(xcore.xr0.xc14.q) v(xcore.xr0.xc15.q)
-.save v(xcore.xr1.xc0.q) v(xcore.xr1.xc1.q) v(xcore.xr1.xc2.q) v(xcore.xr1.xc3.q) v(xcore.xr1.xc4.q) v(xcore.xr1.xc5.q) v(xcore.xr1.xc6.q) v(xcore.xr1.xc7.q) v(xcore.xr1.xc8.q) v(xcore.xr1.xc9.q) v(xcore.xr1.xc10.q) v(xcore.xr1.xc11.q) v(xcore.xr1.xc12.q) v(xcore.xr1.xc13.q) v(xcore.xr1.xc14.q) v(xcore.xr1.xc15.q)
-.save v(xcore.xrep.xc0.q) v(xcore.xrep.xc1.q) v(xcore.xrep.xc2.q) v(xcore.xrep.xc3.q) v(xcore.xrep.xc4.q) v(xcore.xrep.xc5.q) v(xcore.xrep.xc6.q) v(xcore.xrep.xc7.q) v(xcore.xrep.xc8.q) v(xcore.xrep.xc9.q) v(xcore.xrep.xc10.q) v(xcore.xrep.xc11.q) v(xcore.xrep.xc12.q) v(xcore.xrep.xc13.q) v(xcore.xrep.xc14.q) v(xcore.xrep.xc15.q)
+.save v(xcore.xr0.xc0_q) v(xcore.xr0.xc1_q) v(xcore.xr0.xc2_q) v(xcore.xr0.xc3_q) v(xcore.xr0.xc4_q) v(xcore.xr0.xc5_q) v(xcore.xr0.xc6_q) v(xcore.xr0.xc7_q) v(xcore.xr0.xc8_q) v(xcore.xr0.xc9_q) v(xcore.xr0.xc10_q) v(xcore.xr0.xc11_q) v(xcore.xr0.xc12_q) v(xcore.xr0.xc13_q) v(xcore.xr0.xc14_q) v(xcore.xr0.xc15_q)
+.save v(xcore.xr1.xc0_q) v(xcore.xr1.xc1_q) v(xcore.xr1.xc2_q) v(xcore.xr1.xc3_q) v(xcore.xr1.xc4_q) v(xcore.xr1.xc5_q) v(xcore.xr1.xc6_q) v(xcore.xr1.xc7_q) v(xcore.xr1.xc8_q) v(xcore.xr1.xc9_q) v(xcore.xr1.xc10_q) v(xcore.xr1.xc11_q) v(xcore.xr1.xc12_q) v(xcore.xr1.xc13_q) v(xcore.xr1.xc14_q) v(xcore.xr1.xc15_q)
+.save v(xcore.xrep.xc0_q) v(xcore.xrep.xc1_q) v(xcore.xrep.xc2_q) v(xcore.xrep.xc3_q) v(xcore.xrep.xc4_q) v(xcore.xrep.xc5_q) v(xcore.xrep.xc6_q) v(xcore.xrep.xc7_q) v(xcore.xrep.xc8_q) v(xcore.xrep.xc9_q) v(xcore.xrep.xc10_q) v(xcore.xrep.xc11_q) v(xcore.xrep.xc12_q) v(xcore.xrep.xc13_q) v(xcore.xrep.xc14_q) v(xcore.xrep.xc15_q)
 * reset 44 ns, calibration 19 cycles, 26 operations, the check 2.5 cycles later
 * Step at most 40 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
 * the sense amplifiers' latches as they fired, and Newton ended in a NaN (doc/design-failures.md,
@@ -42,9 +42,9 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let want0 = floor(42435/weight) - 2*floor(42435/(2*weight))
   let want1 = floor(9667/weight) - 2*floor(9667/(2*weight))
   let wantrep = floor(16384/weight) - 2*floor(16384/(2*weight))
-  meas tran q0 find v(xcore.xr0.xc{$bit}.q) at=$&t_end
-  meas tran q1 find v(xcore.xr1.xc{$bit}.q) at=$&t_end
-  meas tran qrep find v(xcore.xrep.xc{$bit}.q) at=$&t_end
+  meas tran q0 find v(xcore.xr0.xc{$bit}_q) at=$&t_end
+  meas tran q1 find v(xcore.xr1.xc{$bit}_q) at=$&t_end
+  meas tran qrep find v(xcore.xrep.xc{$bit}_q) at=$&t_end
   let cell_flips = cell_flips + abs((q0 gt half) - want0) + abs((q1 gt half) - want1) + abs((qrep gt half) - wantrep)
 end
 print cell_flips

@@ -32,31 +32,29 @@ and temperature. The macro runs from 1.08 to 1.32 V and 0 to 85 C.
 
 ## Results
 
-Since commit 5c5499d the benches simulate the drawn rows: `signoff` extracts mlrow and the
-replica mlrep from their layout (`layout/mlrow.py`) with their wiring capacitance, and the
-schematic's wire estimates are gone. The rows were redrawn with a locally wired sense amplifier,
-compare stacks of 0.6 um, 1.0 um input switches and a 2.0 um input pair, and the strobe delay
-line now compares its own swing with VREF (`spice/dline.sp`). The figures marked "trial" come
-from single `signoff sim` runs of 2026-12-25 on the tree of this change (build/exp10, build/exp11,
-named in `doc/design-failures.md`); those marked "CI 5c5499d" are from the last CI run on a clean
-clone, on the schematic rows with wire estimates, and are superseded by the next CI run.
+The benches simulate the drawn rows: `signoff` extracts mlrow and the replica mlrep from their
+layout (`layout/mlrow.py`) with their wiring capacitance, and the schematic's wire estimates are
+gone; the periphery, ctrl (Icarus through ngspice's d_cosim) and the offset and delay-line
+benches are schematics. Figures from the CI run of 2026-12-25 on a clean clone of commit 244ca56
+("CI 244ca56") unless marked "trial" (single `signoff sim` runs of the same day, named in
+`doc/design-failures.md`).
 
 | figure | limit | result | bench, source |
 |---|---|---|---|
-| whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | 0 at typical, code 11 (trial) | `array`, extracted rows |
-| clock to slowest match output | <= 3 ns | 1.86 at typical (trial); slice: 1.73 (typical), 2.43 (slow), 1.59 to 1.69 (fast), 1.97 (sf), 1.87 to 1.94 (fs) | `array`, `slice`, extracted rows |
-| supply power, 200 MHz, random keys | <= 1 mW at typical | **1.57 at typical, missed** (trial; 0.876 on the schematic rows, CI 5c5499d) | `array`, extracted rows |
-| calibrated code | (3 to 12 aimed) | slice: 9 (typical), 12 (slow), 10 to 11 (fast, 8 mismatch samples), 11 (sf), 11 to 12 (fs, 8 samples); no cal_fail | `slice`, extracted rows (trial) |
-| matchline difference at the strobe | >= 150 mV | at least 1287 (fast) and 1295 (fs) over 8 mismatch samples; 1063 (typical), 696 (slow), 708 (sf) without mismatch (trial) | `slice`, extracted rows |
-| slice decisions, kickback and search-line skew | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 2.7 mV on VREF, 12.5 mV on a full-match matchline and 2 ps (trial, five corners without mismatch) | `slice`, extracted rows |
-| the drawn row with the periphery after calibration: one-bit mismatch at each of 16 positions in both polarities, masked bits, full match | 0 errors | 0 at typical, 42 searches, code 11 (trial); signoff counts it as met on the schematic, since the bench's 14 stand-in sense amplifiers are the schematic mlsa (listed open) | `row` in `signoff/mlrow.toml`, extracted rows |
-| search errors and cell flips under 100 mV ripple | 0 | 0 errors over 22 searches and 0 flips at every corner (CI 5c5499d) | `ripple`, schematic rows |
-| sense-amplifier offset sigma, 40 samples | <= 15 mV | 11.5 at sf with the 2.0 um input pair (trial, build/exp8); 11.1 (typical), 13.2 (slow), 10.4 (fast), 13.5 (sf), 10.2 (fs) with 1.5 um (CI 5c5499d) | `offset`, schematic |
-| dynamic threshold (data row, replica) | >= -150 mV | -113, -67 (typical); **-214, -93 (fs), missed** (trial); on the schematic rows -103 to -121 (CI 5c5499d) | `dynamic`, extracted rows |
-| delay-line step ratio, max/min | <= 1.5 | 1.26 (typical), 1.27 (slow), 1.25 (fast), 1.31 (sf), 1.23 (fs) (trial) | `dline`, schematic |
-| delay-line code 15 | <= 1.4 ns | 1.13 (typical), 1.22 (slow), 1.18 (fast), 1.09 (sf), 1.26 (fs) (trial) | `dline`, schematic |
-| whole pattern at 300 MHz (stretch) | 0 errors | 0 at typical (CI 5c5499d) | `array300`, schematic rows |
-| drawn rows mlrow and mlrep: kit DRC, LVS | 0 errors, match | 0 errors, match; 101.01 x 11.93 um (1204.5 um2) each (trial `signoff run --only drc,lvs,pex,faults`) | `signoff/mlrow.toml`, drawn |
+| whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | 0 at typical, slow, fast, sf and fs; codes 11, 12, 11, 11, 12 | `array`, extracted rows |
+| clock to slowest match output | <= 3 ns | 1.86 (typical), 2.45 (slow), 1.67 (fast), 2.03 (sf), 1.96 (fs) | `array`, extracted rows |
+| supply power, 200 MHz, random keys | <= 1 mW at typical | **1.58 at typical, missed**; 1.23 (slow), 2.00 (fast), 1.26 (sf), 1.94 (fs) | `array`, extracted rows |
+| calibrated code under mismatch, 8 samples a corner | (3 to 12 aimed) | 10-12 (typical), **12-14 (slow)**, 10-11 (fast), 10-12 (sf), 11-12 (fs); no cal_fail in the 40 runs | `slice`, extracted rows |
+| matchline difference at the strobe, 8 mismatch samples a corner | >= 150 mV | at least 1007 (typical), 693 (slow), 1287 (fast), 668 (sf), 1295 (fs) | `slice`, extracted rows |
+| slice decisions, kickback and search-line skew under mismatch | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 2.8 mV on VREF, 13.6 mV on a full-match matchline and 8.9 ps, in all 40 runs | `slice`, extracted rows |
+| the drawn row with the periphery after calibration: one-bit mismatch at each of 16 positions in both polarities, masked bits, full match | 0 errors | 0 at every corner, codes 11, 12, 11, 11, 12; open, as signoff counts it met on the schematic while the bench's 14 stand-in sense amplifiers are the schematic mlsa | `row` in `signoff/mlrow.toml`, extracted rows |
+| search errors and cell flips under 100 mV ripple | 0 | 0 errors and 0 flips at typical, slow, fast, sf and fs | `ripple`, extracted rows |
+| sense-amplifier offset sigma, 40 samples | <= 15 mV | 10.3 (typical), 12.6 (slow), 9.7 (fast), 13.3 (sf), 9.4 (fs) (sample standard deviation of the printed offsets) | `offset`, schematic |
+| dynamic threshold (data row, replica) | >= -150 mV | -113, -67 (typical); -59, -44 (slow); **-157, -77 (fast)**; -67, -54 (sf); **-214, -93 (fs)**: missed at fast and fs | `dynamic`, extracted rows |
+| delay-line step ratio, max/min | <= 1.5 | 1.26 (typical), 1.27 (slow), 1.25 (fast), 1.31 (sf), 1.23 (fs) | `dline`, schematic |
+| delay-line code 15 | <= 1.4 ns | 1.13 (typical), 1.22 (slow), 1.18 (fast), 1.09 (sf), 1.26 (fs) | `dline`, schematic |
+| whole pattern at 300 MHz (stretch) | 0 errors | 0 at typical, code 11, clock to match 1.85 ns, 2.31 mW | `array300`, extracted rows |
+| drawn rows mlrow and mlrep: kit DRC, LVS | 0 errors, match | 0 errors, match; 101.01 x 11.93 um (1204.5 um2) each | `signoff/mlrow.toml`, drawn |
 | LU.b and the space beside wide lines (own measure) | 0 | 0 on both rows (TopMetal2 not drawn, so its rule is not judged) | `make rules`, drawn |
 | model against transistors, search delay | <= 15 % | not built yet | `model` |
 
@@ -69,12 +67,17 @@ buffer, and reads a falling match output at 30 % and a rising one at 70 % of the
 its delay figure is slightly pessimistic. `doc/calibration.png` and `doc/search.png` are drawn
 from the typical array run of an earlier CI run (commit f481267), on the schematic rows with
 the old delay line; they are not redrawn yet. `doc/mlrow_layout.png` shows the end of the
-drawn row with the sense amplifier. The data row's slope at the strobe is 3.9 to 4.8 times the
-replica's, so the sense amplifier reads the data row's mismatch further below VREF; the dynamic
-threshold stays within the specification's 150 mV of matchline difference at every corner.
+drawn row with the sense amplifier. The data row's matchline falls 2 to 4 times faster than the
+replica's at the strobe, so the sense amplifier reads the data row's mismatch further below
+VREF; at fast and fs that is now beyond the specification's 150 mV (see the open items).
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The CI run of 5c5499d ended
-SIGNOFF OPEN for both configurations, with exit 0: every failing item stood in `signoff/pending`.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The CI run of 244ca56
+ended SIGNOFF OPEN for `signoff/mlrow.toml` and SIGNOFF FAIL for `signoff/ottmatchline.toml`
+(exit 2): the ripple bench still read the cells' stored bits under their schematic names
+(`xc0.q`), which the extracted rows call `xc0_q`, so its two rows gave no value at any corner.
+The deck is mended (and the dynamic bench's initial condition likewise); the ripple figures
+above are the ones its runs printed before that read, and the mend has been run by hand at
+typical and fs only (see the open items).
 
 ## Running it
 
@@ -100,14 +103,13 @@ kit's own KLayout LVS on both rows; `make mlrow-png`, the layout picture; `make 
 matplotlib). The runs too long for CI are `make crossings`, `make drift`, `make replica-open`
 and `make slice-mc`; `RECORD=1` appends their result to `doc/runs.md`.
 
-The CI run of commit 5c5499d on a clean clone took 125 minutes of wall time on 8 cores, while two
-more simulations of the runs outside CI shared the machine for most of it; its simulations
-summed to about 785 CPU-minutes under that load (array 266, array300 40, slice 332 for 40 runs,
-ripple 64, offset 69 for 200 runs, dline and its fault 7, dynamic about 7: ngspice's time line
-counts only the last of its 13 transients). Unshared, about 105 minutes is expected: over the 90
-minutes aimed at, the specification's 30, and what a 2-core machine could finish in CI's 120
-minutes. `signoff` starts the 300 MHz run after every other run, so it ends the job. The item
-stands in `signoff/pending` as `ci_time`.
+The CI run of commit 244ca56 on a clean clone took about 123 minutes of wall time on 8 cores,
+unshared; its simulations summed to 712 CPU-minutes (array 210 for five corners, array300 39,
+slice 268 for 40 runs, row 85 for five corners, ripple 55, offset 50 for 200 runs, dline and its
+fault 5, dynamic under 1: ngspice's time line counts only the last of its 13 transients). That
+is over the 90 minutes aimed at and the specification's 30, and more than a 2-core machine
+could finish in CI's 120 minutes; `signoff` starts the 300 MHz run last, so it ends the job.
+The item stands in `signoff/pending` as `ci_time`.
 
 ## Tools
 
@@ -142,12 +144,14 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 
 `signoff/pending` holds every open row with its reason; CI prints it after each run. In short:
 
-- Supply power: 1.57 mW at typical with the drawn rows extracted, against 1 mW
+- Supply power: 1.58 mW at typical with the drawn rows extracted, against 1 mW
   (`ottmatchline:spec:power`); the extracted search-line, matchline and sense-amplifier wiring
   and the wider compare stacks cost it, and no attempt to cut it has been made yet.
-- Dynamic threshold: on the extracted rows the data row's mismatch is read 214 mV below VREF
-  at fs, against -150 mV (`ottmatchline:spec:dynamic_threshold`): its matchline now falls fast
-  at the strobe and the sense amplifier's input lags it by about 80 ps.
+- Dynamic threshold: on the extracted rows the data row's mismatch is read 157 mV (fast) and
+  214 mV (fs) below VREF, against -150 mV (`ottmatchline:spec:dynamic_threshold`): its
+  matchline now falls fast at the strobe and the sense amplifier's input lags it by about 80 ps.
+- The calibrated code reaches 14 at slow under mismatch, above the 3 to 12 aimed at
+  (`calibration_range`); no run reported cal_fail.
 - The drawn row's own row, `row_function`: its bench reads every search right on the extracted
   rows, but its 14 stand-in sense amplifiers are the schematic mlsa, which has no layout of its
   own yet (`mlrow:spec:row_function`).

@@ -341,3 +341,14 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
 - Fix: open (`ottmatchline:spec:dynamic_threshold`): a faster input switch (wider, or a
   transmission gate) against the matchline kick, a lighter input node, or stacks that leave a
   slower slope at the strobe.
+
+## The ripple bench lost its stored bits on the extracted rows
+
+- Failed: in the CI run of 244ca56 the ripple bench gave no value for ripple_search_errors and
+  ripple_cell_flips at any corner: ngspice had no vector v(xcore.xr0.xc0.q).
+- Cause: the deck reads each cell's stored bit by its schematic name (xr0.xc0.q); the extracted
+  rows are flat, and Magic names the same net xc0_q. The dynamic bench's initial condition on
+  bit 15 named the same nodes (its figures did not move when mended: the latch powers up in that
+  state).
+- Fix: both decks use the extracted names (xc0_q, xc15_qb). Rerun by hand on the CI run's own
+  decks at typical and fs (build/exp13), and the dynamic bench at typical and fs; not yet in CI.
