@@ -22,8 +22,8 @@ XMD2 sd g2 sd VSS sg13_lv_nmos w=0.50u l=0.40u ng=1 $ 1/3 input: gate overshoot 
 * STRONGARM TAIL
 XMT tail sd VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 $ wide: fast first integration
 * INPUT PAIR
-XM1 x1 g1 tail VSS sg13_lv_nmos w=2.00u l=0.40u ng=1 $ 0.8 um2: offset sigma 11.5 mV at sf (1.5 um: 13.5)
-XM2 x2 g2 tail VSS sg13_lv_nmos w=2.00u l=0.40u ng=1 $ 0.8 um2: offset sigma 11.5 mV at sf (1.5 um: 13.5)
+XM1 x1 g1 tail VSS sg13_lv_nmos w=2.00u l=0.40u ng=1 $ 0.8 um2: offset sigma 13.3 mV at sf in CI 244ca56 (limit 15)
+XM2 x2 g2 tail VSS sg13_lv_nmos w=2.00u l=0.40u ng=1 $ 0.8 um2: offset sigma 13.3 mV at sf in CI 244ca56 (limit 15)
 * LATCH PAIRS
 XM3 on op x1 VSS sg13_lv_nmos w=1.60u l=0.20u ng=1 $ 0.32 um2: latch term 0.6x of first cut
 XM4 op on x2 VSS sg13_lv_nmos w=1.60u l=0.20u ng=1 $ 0.32 um2: latch term 0.6x of first cut
