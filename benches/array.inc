@@ -1,7 +1,10 @@
 * The array bench; array.sp and array300.sp set its clock period.
 * KLU, and node and current tolerances at 10 uV and 0.1 nA: on the slice this changed no figure
 * by more than 0.3 % and, with the 300 ps step limit, saved 15 % of the run time.
-.options klu vntol=1e-5 abstol=1e-10
+* Relative tolerance 2e-3 (default 1e-3): the figures of a typical slice moved by 0.3 %
+* (ml_diff), 0.2 mV (kicks) and 0.6 ps (skew), codes and decisions unchanged, and it took 18 %
+* fewer Newton iterations (build/exp12, 2026-12-26); CI must end within two hours.
+.options klu vntol=1e-5 abstol=1e-10 reltol=2e-3
 .model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/array_tb"]
 .include $ROOT/spice/mlrow.sp
 .include $ROOT/spice/mlrep.sp
@@ -22,10 +25,11 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 .save v(MATCH0) v(MATCH1) v(MATCH2) v(MATCH3) v(MATCH4) v(MATCH5) v(MATCH6) v(MATCH7)
 .save v(MATCH8) v(MATCH9) v(MATCH10) v(MATCH11) v(MATCH12) v(MATCH13) v(MATCH14) v(MATCH15)
 * reset 44 ns, calibration 19 cycles, 71 operations, the check 2.5 cycles later
-* Step at most 40 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
+* Step at most 100 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
 * the sense amplifiers' latches as they fired, and Newton ended in a NaN (doc/design-failures.md,
-* "The delay line's comparator stopped ngspice").
-.tran 20p {44n + 94*period} 0 40p
+* "The delay line's comparator stopped ngspice"; the steps before the stops were 130 to 160 ps).
+* The slice, whose mismatch samples stopped, keeps 40 ps; this deck has no mismatch.
+.tran 20p {44n + 94*period} 0 100p
 
 .control
 set wr_singlescale

@@ -21,7 +21,10 @@ xsa ml pre_b strobe vref match vdd 0 mlsa
 Xld ld match vdd 0 sg13g2_buf_1
 Xcld match 0 cap_cmim w=2.58u l=2.58u
 .save v(ml) v(vref) v(strobe) v(match) v(vdd)
-.tran 10p 323n
+* Step at most 50 ps (ngspice took the 10 ps print step when none was given): 3 times less CPU;
+* at typical 8 of 40 samples moved by one ramp step (1.9 mV), either way, as 7 did at 30 ps. At
+* 100 ps one fast sample stopped with 'timestep too small' in the strobe buffer (build/exp14).
+.tran 10p 323n 0 50p
 .control
 run
 rusage time

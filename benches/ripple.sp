@@ -2,7 +2,10 @@ ottmatchline ripple: the slice under 100 mV peak-to-peak supply ripple with 1 ns
 .param period=5n
 * KLU, and node and current tolerances at 10 uV and 0.1 nA: on the slice this changed no figure
 * by more than 0.3 % and, with the 300 ps step limit, saved 15 % of the run time.
-.options klu vntol=1e-5 abstol=1e-10
+* Relative tolerance 2e-3 (default 1e-3): the figures of a typical slice moved by 0.3 %
+* (ml_diff), 0.2 mV (kicks) and 0.6 ps (skew), codes and decisions unchanged, and it took 18 %
+* fewer Newton iterations (build/exp12, 2026-12-26); CI must end within two hours.
+.options klu vntol=1e-5 abstol=1e-10 reltol=2e-3
 .model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/ripple_tb"]
 .include $ROOT/spice/mlrow.sp
 .include $ROOT/spice/mlrep.sp
@@ -23,10 +26,11 @@ Vdd_src vdd_src vdd_trough pulse(0 0.1 {ripple_start} 1n 1n 1.625n 5.25n)
 .save v(xcore.xr1.xc0_q) v(xcore.xr1.xc1_q) v(xcore.xr1.xc2_q) v(xcore.xr1.xc3_q) v(xcore.xr1.xc4_q) v(xcore.xr1.xc5_q) v(xcore.xr1.xc6_q) v(xcore.xr1.xc7_q) v(xcore.xr1.xc8_q) v(xcore.xr1.xc9_q) v(xcore.xr1.xc10_q) v(xcore.xr1.xc11_q) v(xcore.xr1.xc12_q) v(xcore.xr1.xc13_q) v(xcore.xr1.xc14_q) v(xcore.xr1.xc15_q)
 .save v(xcore.xrep.xc0_q) v(xcore.xrep.xc1_q) v(xcore.xrep.xc2_q) v(xcore.xrep.xc3_q) v(xcore.xrep.xc4_q) v(xcore.xrep.xc5_q) v(xcore.xrep.xc6_q) v(xcore.xrep.xc7_q) v(xcore.xrep.xc8_q) v(xcore.xrep.xc9_q) v(xcore.xrep.xc10_q) v(xcore.xrep.xc11_q) v(xcore.xrep.xc12_q) v(xcore.xrep.xc13_q) v(xcore.xrep.xc14_q) v(xcore.xrep.xc15_q)
 * reset 44 ns, calibration 19 cycles, 26 operations, the check 2.5 cycles later
-* Step at most 40 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
+* Step at most 100 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
 * the sense amplifiers' latches as they fired, and Newton ended in a NaN (doc/design-failures.md,
-* "The delay line's comparator stopped ngspice").
-.tran 20p {44n + 49*period} 0 40p
+* "The delay line's comparator stopped ngspice"; the steps before the stops were 130 to 160 ps).
+* The slice, whose mismatch samples stopped, keeps 40 ps; this deck has no mismatch.
+.tran 20p {44n + 49*period} 0 100p
 
 .control
 run

@@ -2,7 +2,10 @@ ottmatchline slice: replica and two data rows, calibration, then both bit-15 mis
 .param period=5n
 * KLU, and node and current tolerances at 10 uV and 0.1 nA: on the slice this changed no figure
 * by more than 0.3 % and, with the 300 ps step limit, saved 15 % of the run time.
-.options klu vntol=1e-5 abstol=1e-10
+* Relative tolerance 2e-3 (default 1e-3): the figures of a typical slice moved by 0.3 %
+* (ml_diff), 0.2 mV (kicks) and 0.6 ps (skew), codes and decisions unchanged, and it took 18 %
+* fewer Newton iterations (build/exp12, 2026-12-26); CI must end within two hours.
+.options klu vntol=1e-5 abstol=1e-10 reltol=2e-3
 .model ctrlsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/slice_tb"]
 .include $ROOT/spice/mlrow.sp
 .include $ROOT/spice/mlrep.sp

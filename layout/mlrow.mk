@@ -1,5 +1,6 @@
 # mlrow layout targets; the project's Makefile includes this file. Run from the project's root.
-#   mlrow-gds  build/layout/mlrow.gds and build/layout/mlrep.gds (the replica row) from
+#   mlrow-gds  build/layout/mlrow.gds, build/layout/mlrep.gds (the replica row) and
+#              build/layout/mlsa.gds (the sense amplifier alone, the cell both rows place) from
 #              layout/mlrow.py (KLayout with the kit's PCells)
 #   mlrow-png  doc/mlrow_layout.png, the committed picture of the layout
 #   lvs-kit    the kit's own KLayout LVS deck on mlrow and mlrep against their schematics
@@ -9,6 +10,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MLROW_GDS := build/layout/mlrow.gds
 MLREP_GDS := build/layout/mlrep.gds
+MLSA_GDS := build/layout/mlsa.gds
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: mlrow-gds mlrow-png lvs-kit lvs-kit-mlrow lvs-kit-mlrep
@@ -16,9 +18,10 @@ KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 # Always redrawn (under a second each): a copy of the project with a patched script and an old
 # GDS must not keep the old drawing.
 mlrow-gds:
-	@mkdir -p $(dir $(MLROW_GDS))
+	@mkdir -p $(dir $(MLROW_GDS) $(MLREP_GDS) $(MLSA_GDS))
 	$(PYTHON_EXE) layout/mlrow.py $(MLROW_GDS)
 	$(PYTHON_EXE) layout/mlrow.py $(MLREP_GDS)
+	$(PYTHON_EXE) layout/mlrow.py $(MLSA_GDS)
 
 mlrow-png:
 	@mkdir -p $(dir $(MLROW_GDS))

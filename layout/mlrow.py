@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Draws mlrow (16 camcell + mlsa, spice/mlrow.sp) or the replica row mlrep (spice/mlrep.sp:
-camcell_weak at bits 15 and 14) on IHP SG13G2 with the kit's device PCells.
+"""Draws mlrow (16 camcell + mlsa, spice/mlrow.sp), the replica row mlrep (spice/mlrep.sp:
+camcell_weak at bits 15 and 14) or the sense amplifier mlsa alone (spice/mlsa.sp; the very cell
+that both rows place, as the top cell of its own GDS) on IHP SG13G2 with the kit's device PCells.
 
-Usage: $PYTHON_EXE layout/mlrow.py OUT.gds [OUT.png]    (OUT named mlrow.gds or mlrep.gds)
+Usage: $PYTHON_EXE layout/mlrow.py OUT.gds [OUT.png]    (OUT named mlrow.gds, mlrep.gds or mlsa.gds;
+       no picture with mlsa.gds)
 
 Style, camcell and camcell_weak: a small channel router (draw_block). Each cell has device rows
 (nmos, then pmos mirrored); in row coordinates every gate leaves downwards through a poly contact
@@ -15,15 +17,19 @@ at the cell's height.
 Style, mlsa: drawn with local wiring by its own function (draw_mlsa; the reasons are at its
 head): an nmos and a pmos row facing one channel (the pmos row at the bottom, see FLIP), each
 net one short Metal1 (or, with no gate, Metal3) track there with stubs straight from its
-terminals, the StrongARM mirror-symmetric about the input pair. Its ports: ML on Metal5 from
+terminals, the StrongARM mirror-symmetric about the input pair and its outputs on and op on two
+tracks that they swap on the axis (TRACKS, TWIST). Its ports: ML on Metal5 from
 the west, PRE_B, STROBE, VREF and MATCH on Metal3 to the row's east edge, and the supplies on
-rails that end on two Metal4 straps there (their width is argued at STRAP_W).
+rails that end on two Metal4 straps there (their width is argued at STRAP_W). mlsa has its own
+substrate and well ties under its rails and its port labels in the cell (label_mlsa), so that it
+is checked and extracted alone from mlsa.gds, the same cell as in the rows.
 Neighbours that share a net of the same width share their diffusion strip (Dev share=True), and a
 net wired by such a strip alone (camcell n1, n2; mlsa s1, s2) gets no metal.
 Device sizes are the schematics' (spice/camcell.sp, spice/camcell_weak.sp, spice/mlsa.sp), where
 the reasons stand. Only the drawing of a few mlsa devices differs, as parallel parts that LVS
-merges back: XM1, XM2 and XMT as two devices each (common centroid, split tail), XM3 to XM6 and
-XMB2N in two fingers and XMB2P in three where the schematic has one (fingers of 1 um at most).
+merges back: XM1, XM2 and XMT as two devices each (common centroid, split tail), XM3 to XM6,
+XMB2N, XMI1, XMI2, XMN1 and XMN2 in two fingers and XMB2P in three where the schematic has one
+(fingers of 1 um at most).
 """
 import math
 import os
@@ -143,7 +149,8 @@ def place(devs, x=0.0):
     for i, d in enumerate(devs):
         if i and d.share:
             p, pxo = row[-1]
-            assert p.w == d.w and p.nets[-2] == d.nets[0], (p.name, d.name)
+            # one strip: the fingers as wide (p.w / p.ng), the same net
+            assert abs(p.w / p.ng - d.w / d.ng) < 1e-9 and p.nets[-2] == d.nets[0], (p.name, d.name)
             right = max(t[0] for t in p.terminals() if t[2] == "sd")
             xo = pxo + right - min(t[0] for t in d.terminals() if t[2] == "sd")
         else:
@@ -418,12 +425,16 @@ CAM_C_SHIFT = 0.25
 # with a gate takes Metal1 (poly contact straight onto it), a net of drains and sources only (x1,
 # x2, tail) Metal3 over other nets' Metal1, which saves tracks. So each net is one short
 # horizontal line and its stubs; a net joined by one shared diffusion strip (s1, s2) has no metal
-# at all. Tracks are packed left-edge first, nmos stubs below pmos stubs of another net where
-# they would meet, then each net moved to the free track that shortens its stubs and lies nearest
-# its pair mate's. Only the ports leave: ML west to its Metal5 line, PRE_B,
+# at all. The tracks' order is fixed (TRACKS, where the reasons stand): the latch's outputs on
+# and op on two tracks that they swap on the axis, and every other line symmetric about the axis,
+# so that a switching net couples alike to on and op, to x1 and x2 and to g1 and g2; it is
+# checked against the stubs (an nmos stub below a pmos stub of another net where they would
+# meet). A fingered gate's contact is on its finger farthest from the axis (mirror images). Only
+# the ports leave: ML west to its Metal5 line, PRE_B,
 # STROBE and MATCH east to the row's edge on Metal3 from their last terminal on, and VREF, every
 # row's reference, on a Metal3 line of its own above the pmos row, away from the channel's
-# switching lines (it took 0.9 fF from STROBE and 0.5 fF from PRE_B in the channel).
+# switching lines (it took 0.9 fF from STROBE and 0.5 fF from PRE_B in the channel); in the
+# channel VREF has only a short Metal1 piece at its east end, the mirror image of ML's track.
 # Placement, left to right: the ML end (precharge, keeper, ML's half switch and isolation) at the
 # west where the matchline arrives; the strobe buffer at the east where STROBE arrives; between
 # them the StrongARM and its SR latch, mirror images about the input pair's centre (common
@@ -432,11 +443,19 @@ CAM_C_SHIFT = 0.25
 # g1/g2, s1/s2 and MATCH/qb each see the same devices at the same distances. The cross-coupled
 # inverters XM3/XM5 and XM4/XM6 stand beside the pair (XM5/XM6 share their VDD strip on the
 # axis), the NAND latch (XMS*) next to them and the tail halves, resets (XMR*) and gate dummies
-# (XMD*) one step out.
+# (XMD*) one step out. The input switches' nmos halves stand between the NAND latch and the gate
+# dummies: XMJN1 and XMN1 sharing an ML strip on the ML side, XMN2 and XMJN2 sharing a VREF strip
+# as their mirror images, and the tail halves moved in beside the NAND latch, sharing its VSS
+# strips (XMTa | XMS4, XMS8 | XMTb: the row 0.7 um shorter; this order and KPRE are what allow a
+# track order). XMN1 and XMJN1 land on
+# ML's track and g1's as XMI1 and XMJ1 do; XMN2 and XMJN2 on their own stubs up to VREF's Metal1
+# piece on ML's track (its mirror image), which XMI2 and XMJ2 reach from above.
 TP = 0.60       # channel track pitch: 0.50 keeps a poly contact (0.30 pad) or a Metal2 stub end
 #                 (0.29) 0.20 from the next track's (Gat.b 0.18, M2.b 0.21); 0.60 uses the
 #                 cell's spare height for wider spaces between tracks (less coupling; measured
-#                 in a first cut: on/op 6.8/7.0 -> 6.7/6.7 fF)
+#                 in a first cut: on/op 6.8/7.0 -> 6.7/6.7 fF). With the 8 tracks of TRACKS,
+#                 0.65 gave on/op 6.57/6.76 fF against 6.63/6.84 but the row's matchline 19.77
+#                 fF against 19.69 (its Metal4 drop longer)
 TR0 = 0.51      # active edge to the nearest track: contact pad 0.36 from the gate's poly end
 FMAX = 1.0      # widest finger: low rows leave the channel room for its tracks in the cell's height
 RAIL = 0.30     # rail width on Metal1..3: not a wide line (M1.e above 0.30, Mn.e above 0.39)
@@ -460,10 +479,36 @@ BANDB = 1.10    # band B (x2) reaches this far beyond the inner x2 strips, short
 #                 left x2 0.17 fF over x1; measured x1/x2 (fF): 4.07/3.85 at 0.15, 4.10/3.99 at
 #                 0.6, 4.13/4.11 at 1.0, 4.14/4.14 at 1.1
 
+KPRE = 1.20     # extra space before XMJ1 (sa_rows): the precharge and keeper pmos 1.2 um further
+#                 west, off the nmos stubs below them (the smallest that allows a track order
+#                 with the input switches' nmos, XMJN1 and XMN1, between XMD1 and XMTa; the nmos
+#                 row, not the pmos row, sets the cell's width). Of the orders of XMD1, the
+#                 switches and XMTa+NAND latch that allow one, this is the shortest but one
+#                 (28.47 um; 28.37 with the switches beside XM3, which moves on's gate at XMS4
+#                 1.8 um west)
+
 FLIP = True     # mlsa drawn upside down (pmos row and VDD rail at the bottom): ML's track, among
 #                 the pmos drains, then lies 1.7 um above the cells' Metal5 line instead of 5.1 um
 #                 (its Metal4 drop shorter; measured with NEAR_DROP 0.45, when the line lay 0.35
 #                 um higher: matchline 18.54 -> 18.36 fF)
+
+# The channel's tracks, the nmos row's side first, one tuple a track (Metal1 and Metal3 nets, or
+# nets 0.25 um apart, share one). on and op cross over on the axis (TWIST, drawn in draw_mlsa_at):
+# track oa holds on's west half and op's east half, ob op's west half and on's east half, each
+# track's two halves equally long, so that a line beside either track (MATCH below oa, sd above
+# ob) sees as much of on as of op. Before (one track a net, packed left-edge and moved to shorten
+# stubs) sd ran beside op alone: extracted, sd coupled 1.115 fF to op and 0.115 to on, and as sd
+# rises 1.2 V at the strobe the offset bench gave -46.2 mV at typical without mismatch
+# (schematic -1.4 mV). Two VDD shields beside on and op, tried first, balanced sd as well
+# (+2.3 mV) but took 10 tracks at 0.55 um and put 2.1 fF of VDD on each: on/op 7.2/7.3 fF
+# against 6.6/6.8 so. sb, STROBE and sd lie above the pair, tail, qb, MATCH and the floating
+# inputs g1/g2 below, and every line that crosses the axis spans it symmetrically (draw_mlsa_at:
+# qb, MATCH, x1/x2, VREF's piece). What is left is mostly the NAND latch's own MATCH-on and qb-op
+# coupling (its devices' drains beside their gates' climbs, XMS1, XMS2, XMS5, XMS6), about 0.2
+# to 0.3 fF more than MATCH-op and qb-on, which mirror images keep.
+TRACKS = (("qb", "tail"), ("g1", "g2", "x1", "x2"), ("MATCH",), ("oa", "kg"), ("ob", "ML", "VREF"), ("sd",),
+          ("sb", "PRE_B"), ("STROBE",))
+TWIST = {"on": ("oa", "ob"), "op": ("ob", "oa")}  # (track west of the axis, track east of it)
 
 
 class Cyclic(Exception):
@@ -472,20 +517,25 @@ class Cyclic(Exception):
 
 
 def sa_rows(spread=0.0):
-    """The two device rows (schematic sizes from spice/mlsa.sp; XM3..XM6 in two fingers, XMB2N
-    and XMB2P folded to keep fingers at FMAX or under; XM1, XM2 and XMT as two halves)."""
+    """The two device rows (schematic sizes from spice/mlsa.sp; XM3..XM6, XMI1, XMI2, XMN1 and
+    XMN2 in two fingers, XMB2N and XMB2P folded to keep fingers at FMAX or under; XM1, XM2 and XMT
+    as two halves; XMN1 shares an ML strip with XMJN1, XMN2 a VREF strip with XMJN2)."""
     def dum(i):  # the size of one pair finger, every terminal on VSS
         return N("DUM%d" % i, "VSS", "VSS", "VSS", 1.00, 0.40)
     sa_n = [
         N("XMKN", "VSS", "kg", "ML", 0.15, 0.13),
-        N("XMD1", "sd", "sd", "g1", 0.50, 0.40), N("XMTa", "VSS", "tail", "sd", 1.00, 0.13),
-        N("XMS4", "VSS", "s1", "on", 1.00, 0.13), N("XMS3", "s1", "MATCH", "qb", 1.00, 0.13, share=True),
+        N("XMD1", "sd", "sd", "g1", 0.50, 0.40), N("XMJN1", "ML", "ML", "sd", 0.50, 0.13),
+        Dev("XMN1", "nmos", ["ML", "g1", "ML", "sb"], 1.00, 0.13, 2, share=True),
+        N("XMTa", "tail", "VSS", "sd", 1.00, 0.13), N("XMS4", "VSS", "s1", "on", 1.00, 0.13, share=True),
+        N("XMS3", "s1", "MATCH", "qb", 1.00, 0.13, share=True),
         Dev("XM3", "nmos", ["x1", "on", "x1", "op"], 1.60, 0.20, 2), dum(1),
         N("XM1a", "x1", "tail", "g1", 1.00, 0.40), N("XM2a", "tail", "x2", "g2", 1.00, 0.40, share=True),
         N("XM2b", "x2", "tail", "g2", 1.00, 0.40), N("XM1b", "tail", "x1", "g1", 1.00, 0.40, share=True),
         dum(2), Dev("XM4", "nmos", ["x2", "op", "x2", "on"], 1.60, 0.20, 2),
         N("XMS7", "qb", "s2", "MATCH", 1.00, 0.13), N("XMS8", "s2", "VSS", "op", 1.00, 0.13, share=True),
-        N("XMTb", "tail", "VSS", "sd", 1.00, 0.13), N("XMD2", "sd", "sd", "g2", 0.50, 0.40),
+        N("XMTb", "VSS", "tail", "sd", 1.00, 0.13, share=True),
+        Dev("XMN2", "nmos", ["VREF", "g2", "VREF", "sb"], 1.00, 0.13, 2),
+        N("XMJN2", "VREF", "VREF", "sd", 0.50, 0.13, share=True), N("XMD2", "sd", "sd", "g2", 0.50, 0.40),
         Dev("XMB2N", "nmos", ["VSS", "sd", "VSS", "sb"], 1.20, 0.13, 2),
         N("XMB1N", "sb", "VSS", "STROBE", 0.50, 0.13),
     ]
@@ -508,6 +558,11 @@ def sa_rows(spread=0.0):
     for d in sa_p:
         if d.name in ("XM5", "XMS5"):
             d.pre = spread
+    # KPRE: the precharge and keeper pmos moved west of ML's half switch, off the stubs of the
+    # nmos input switches, tail half and gate dummy below them
+    for d in sa_p:
+        if d.name == "XMJ1":
+            d.pre = KPRE
     return sa_n, sa_p
 
 
@@ -516,55 +571,6 @@ def apart(ivs, n, m):
     ivs {net: {layer: (x0, x1)}}."""
     return all(a[0] >= b[1] + 0.25 or b[0] >= a[1] + 0.25
                for k, a in ivs[n].items() for j, b in ivs[m].items() if k == j)
-
-
-def assign_tracks(ivs, below):
-    """Left-edge channel routing with vertical constraints on two layers: ivs {net: {layer:
-    (x0, x1)}}, below {net: set of nets whose tracks must lie lower}. Returns {net: track index,
-    0 nearest the nmos row}."""
-    left, track, k = dict(ivs), {}, 0
-    while left:
-        put = []
-        for n in sorted(left, key=lambda n: min(v[0] for v in left[n].values())):
-            if all(apart(ivs, n, m) for m in put) and all(m in track for m in below.get(n, ())):
-                put.append(n)
-        if not put:
-            raise Cyclic("mlsa: cyclic vertical constraints among %s" % sorted(left))
-        for n in put:
-            track[n] = k
-            del left[n]
-        k += 1
-    return track
-
-
-def settle(track, ivs, below, sides, pairs):
-    """Moves each net, while that helps, to the free track that shortens its stubs most (nmos
-    stubs climb from track 0, pmos stubs drop from the top one) and lies nearest its mate's (a
-    pair's stubs then differ least), keeping the constraints and the channel's height.
-    sides {net: list of 'n' or 'p', one per stub or gate}; pairs [(net, net)]."""
-    mate = dict(pairs + [(b, a) for a, b in pairs])
-    T = max(track.values()) + 1
-    above = {}
-    for n, bs in below.items():
-        for m in bs:
-            above.setdefault(m, set()).add(n)
-
-    def cost(n, t):
-        return sum(t + 1 if r == "n" else T - t for r in sides[n]) + \
-            (4 * abs(t - track[mate[n]]) if n in mate else 0)
-
-    for _ in range(50):  # a bounded number of passes
-        moved = False
-        for n in sorted(track):
-            ok = [t for t in range(T)
-                  if all(track[m] < t for m in below.get(n, ())) and all(track[m] > t for m in above.get(n, ()))
-                  and all(apart(ivs, n, m) for m in track if m != n and track[m] == t)]
-            best = min(ok, key=lambda t: (cost(n, t), t != track[n]))
-            if best != track[n]:
-                track[n], moved = best, True
-        if not moved:
-            break
-    return track
 
 
 def close(cell, layer, shapes):
@@ -597,10 +603,10 @@ def draw_mlsa_at(H_max, y5, spread):
     # the axis: midway between the x2 strips of XM2a and XM2b (the pair's two halves each own
     # one drain strip and share a tail strip with the outer half: x1 and x2 have two strips each),
     # and the centre of the VDD strip XM5 and XM6 share above
-    ax_n = (cn["XM2a"] + max(t[0] for t in sa_n[8].terminals() if t[2] == "sd") +
-            cn["XM2b"] + min(t[0] for t in sa_n[9].terminals() if t[2] == "sd")) / 2
-    assert (sa_n[8].name, sa_n[9].name, sa_p[10].name) == ("XM2a", "XM2b", "XM6")
-    ax_p = cp["XM6"] + min(t[0] for t in sa_p[10].terminals() if t[2] == "sd")
+    dv = {d.name: d for d in sa_n + sa_p}
+    ax_n = (cn["XM2a"] + max(t[0] for t in dv["XM2a"].terminals() if t[2] == "sd") +
+            cn["XM2b"] + min(t[0] for t in dv["XM2b"].terminals() if t[2] == "sd")) / 2
+    ax_p = cp["XM6"] + min(t[0] for t in dv["XM6"].terminals() if t[2] == "sd")
     dn, dp = max(0.0, ax_p - ax_n), max(0.0, ax_n - ax_p)
     rn = [(d, round((xo + dn) / 0.005) * 0.005) for d, xo in rn]
     rp = [(d, round((xo + dp) / 0.005) * 0.005) for d, xo in rp]
@@ -625,8 +631,10 @@ def draw_mlsa_at(H_max, y5, spread):
                 strap[PAIRGATE[d.name]] = (min(a, gs[0][4][0] + xo), max(b, g0[4][2] + pos[PAIRGATE[d.name]][1]))
                 gs = gs + gs  # the gate is the neighbour's: dropped below
             sds = [t for t in d.terminals() if t[2] == "sd"]
+            # a fingered gate's contact on its finger farthest from the axis (mirror images)
+            gk = gs[0][0] if xo + (d.x0 + d.x1) / 2 < ax else gs[-1][0]
             for (tx, ty, k, n, p) in d.terminals():
-                if k == "g" and len(gs) > 1 and (tx != gs[0][0] or d.name in PAIRGATE):
+                if k == "g" and len(gs) > 1 and (tx != gk or d.name in PAIRGATE):
                     continue
                 if d.name in TIE and tx == (sds[-1][0] if xo + d.x0 < ax else sds[0][0]):
                     continue  # joined to the outer strip under the row (mirror images)
@@ -664,18 +672,47 @@ def draw_mlsa_at(H_max, y5, spread):
             ivs[n] = {1: (a - 0.15, b + 1.6), 3: (b, W)}
         else:
             ivs[n] = {1: (a - 0.15, b + 0.15)}
+    # mirror images: x1's Metal3 track as long as x2's mirror image and x2's as x1's (tail's
+    # Metal3 track beside them: 0.93/0.94 fF to x1/x2), qb's Metal1 track symmetric about the
+    # axis (MATCH's too, where it is drawn), so that the nets beside them see g1 as g2
+    for n, m in (("x1", "x2"), ("qb", "qb")):
+        (a1, b1), (a2, b2) = ivs[n][min(ivs[n])], ivs[m][min(ivs[m])]
+        k = min(ivs[n])
+        ivs[n][k], ivs[m][k] = (min(a1, 2 * ax - b2), max(b1, 2 * ax - a2)), \
+            (min(a2, 2 * ax - b1), max(b2, 2 * ax - a1))
+    a, b = ivs["MATCH"][1]  # (its Metal1 ends at most this far east)
+    ivs["MATCH"][1] = (min(a, 2 * ax - b), b)
+    # the latch's outputs cross over on the axis (TWIST): track oa holds on's west half and op's
+    # east half, track ob op's west half and on's east half (op's Metal3 bridge over on's jog)
+    span_on, span_op = list(ivs.pop("on")[1]), list(ivs.pop("op")[1])
+    # each track's halves equally long (the crossover shortens op's on both): op's east half
+    # lengthened east, its west half west as far as ML's track (which shares ob) allows
+    xd = min(t[1] for t in terms if t[4] == "op" and t[3] == "sd" and t[1] > ax)
+    wo = max(t[1] for t in terms if t[4] == "op" and t[1] < ax)  # op's last terminal west
+    e1, s1, e2, s2 = ax + 0.145, min(xd - 0.145, ax + 0.33), wo + 0.155, ax - 0.145
+    span_op[1] = max(span_op[1], s1 + (e1 - span_on[0]))
+    span_op[0] = min(span_op[0], max(e2 - (span_on[1] - s2), ivs["ML"][1][1] + 0.255))
+    ivs["oa"] = {1: (span_on[0], span_op[1])}
+    # VREF, ML's mirror image: a Metal1 piece as ML's track mirrored, on ML's track (ob), fed by
+    # stubs from XMI2 and XMJ2 as ML's from XMI1 and XMJ1, so that g2's stub from XMI2 crosses
+    # the channel as g1's from XMI1 does (sd to g1/g2: 0.133/0.165 fF without it)
+    ivs["VREF"] = {1: (2 * ax - ivs["ML"][1][1], 2 * ax - ivs["ML"][1][0])}
+    ivs["ob"] = {1: (span_op[0], span_on[1]), 3: (ax - 1.6, ax + 1.0)}
+
+    def tw(n, x):  # the track that a terminal of net n at x lands on
+        return TWIST[n][0 if x < ax else 1] if n in TWIST else n
     # vertical constraints: an nmos gate's poly or drain stub and a pmos one of another net closer
     # than their spacing allow (poly pads 0.30 + 0.18, Metal2 0.20 + 0.21): the nmos one's track
     # lies lower
     cols = []
     for t in terms:
-        if t[4] not in chan:
-            continue
+        if t[4] not in chan and not (t[4] == "VREF" and t[3] == "sd" and (t[0] == "n" or t[6].name in ("XMI2", "XMJ2"))):
+            continue  # (VREF's stubs to its piece on ML's track: from XMN2, XMJN2 up, XMI2, XMJ2 down)
         hw = 0.15 if t[3] == "g" else 0.1
-        cols.append((t[0], t[3], t[1], hw, t[4]))
+        cols.append((t[0], t[3], t[1], hw, tw(t[4], t[1])))
         if t[3] == "g" and t[6].name in strap:
             a, b = strap[t[6].name]
-            cols.append((t[0], "g", (a + b) / 2, (b - a) / 2, t[4]))
+            cols.append((t[0], "g", (a + b) / 2, (b - a) / 2, tw(t[4], t[1])))
     below = {}
     for rn_, kn, xa, ha, na in cols:
         if rn_ != "n":
@@ -684,12 +721,16 @@ def draw_mlsa_at(H_max, y5, spread):
             if rp_ == "p" and kp == kn and nb != na:
                 if abs(xa - xb) < ha + hb + (0.18 if kn == "g" else 0.21):
                     below.setdefault(nb, set()).add(na)
-    sides = {}
-    for c in cols:
-        sides.setdefault(c[4], []).append(c[0])
-    track = settle(assign_tracks(ivs, below), ivs, below, sides,
-                   [("on", "op"), ("x1", "x2"), ("g1", "g2"), ("MATCH", "qb")])
-    T = max(track.values()) + 1
+    track = {n: i for i, ns in enumerate(TRACKS) for n in ns}
+    assert sorted(track) == sorted(ivs), ("mlsa: TRACKS", sorted(set(track) ^ set(ivs)))
+    for n, ms in below.items():
+        for m in ms:
+            if track[m] >= track[n]:
+                raise Cyclic("mlsa: %s's track must lie lower than %s's" % (m, n))
+    for ns in TRACKS:
+        for i, n in enumerate(ns):
+            assert all(apart(ivs, n, m) for m in ns[i + 1:]), ("mlsa: TRACKS", n, ns)
+    T = len(TRACKS)
     ty = {n: yN + TR0 + track[n] * TP for n in track}
     yP = yN + TR0 + (T - 1) * TP + TR0
     yT = yP + FMAX + RAILGAP + 0.3                     # ntap active 0.6 tall
@@ -731,21 +772,30 @@ def draw_mlsa_at(H_max, y5, spread):
             yc = y0 + yl
             if n in ("VSS", "VDD"):  # the strip's own Metal1 runs on to its rail
                 add("Metal1", n, x - 0.08, yc, x + 0.08, yR if up else yT)
+            elif n == "VREF" and up:  # XMN2, XMJN2: a stub up to VREF's Metal1 piece (ML's
+                add("Metal1", n, x - 0.125, yc - 0.185, x + 0.125, yc + 0.185)  # mirror image)
+                box(cell, "Via1", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
+                b = (x - 0.1, yc - 0.145, x + 0.1, ty["VREF"] + 0.145)
+                add("Metal2", n, *b)
+                m2.append(b + (n,))
+                onto.setdefault((n, "VREF"), []).append(x)
             elif n == "VREF":
                 add("Metal1", n, x - 0.125, yc - 0.185, x + 0.125, yc + 0.185)
                 box(cell, "Via1", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
                 add("Metal2", n, x - 0.1, yc - 0.145, x + 0.1, y_vref + 0.145)
                 box(cell, "Via2", x - 0.095, y_vref - 0.095, x + 0.095, y_vref + 0.095)
                 x_vref = min(x_vref, x)
-                if d.name == "XMI2":  # a dummy stub down beside g2's, as ML's beside g1's in XMI1
-                    add("Metal2", n, x - 0.1, ty["ML"] - 0.145, x + 0.1, yc)
+                if d.name in ("XMI2", "XMJ2"):  # stubs down to VREF's Metal1 piece beside the
+                    add("Metal2", n, x - 0.1, ty["VREF"] - 0.145, x + 0.1, yc)  # channel's east end
+                    onto.setdefault((n, "VREF"), []).append(x)  # (its Via1 with XMN2's, XMJN2's)
             elif n in chan:
                 add("Metal1", n, x - 0.125, yc - 0.185, x + 0.125, yc + 0.185)  # M1.d area
                 box(cell, "Via1", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
-                b = (x - 0.1, yc - 0.145 if up else ty[n] - 0.145, x + 0.1, ty[n] + 0.145 if up else yc + 0.145)
+                yt = ty[tw(n, x)]
+                b = (x - 0.1, yc - 0.145 if up else yt - 0.145, x + 0.1, yt + 0.145 if up else yc + 0.145)
                 add("Metal2", n, *b)
                 m2.append(b + (n,))
-                onto.setdefault(n, []).append(x)
+                onto.setdefault((n, tw(n, x)), []).append(x)
             continue
         px0, px1 = p[0] + xo, p[2] + xo
         hw = max(0.15, (px1 - px0) / 2)
@@ -757,7 +807,7 @@ def draw_mlsa_at(H_max, y5, spread):
             box(cell, "Cont", x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
             add("Metal1", n, x - 0.13, yR, x + 0.13, yc + 0.105)
             continue
-        yc = ty[n]
+        yc = ty[tw(n, x)]
         # the climb on 0.16 um of poly whatever the gate's length (0.4 and 0.5 um gates would
         # carry three times the area), a 0.30 um pad round the contact
         add("GatPoly", n, x - 0.08, end - (0.05 if up else -0.05), x + 0.08, yc)
@@ -814,21 +864,53 @@ def draw_mlsa_at(H_max, y5, spread):
             add("Metal1", "VSS", min(sx) - 0.08, yR, max(sx) + 0.08, yN - d.top)
     # stubs onto tracks (Via1 to Metal1, Via2 to Metal3): one via where an nmos and a pmos stub
     # of the net nearly meet (V1.b, V2.b), the other joined to it on Metal2
-    for n, xs in onto.items():
+    for (n, k), xs in onto.items():
         kept = []
         for x in sorted(xs):
             if kept and x - kept[-1] < 0.45:
-                add("Metal2", n, kept[-1] - 0.1, ty[n] - 0.1, x + 0.1, ty[n] + 0.1)
+                add("Metal2", n, kept[-1] - 0.1, ty[k] - 0.1, x + 0.1, ty[k] + 0.1)
                 continue
-            v = "Via1" if 1 in ivs[n] else "Via2"
-            box(cell, v, x - 0.095, ty[n] - 0.095, x + 0.095, ty[n] + 0.095)
+            v = "Via1" if 1 in ivs[k] else "Via2"
+            box(cell, v, x - 0.095, ty[k] - 0.095, x + 0.095, ty[k] + 0.095)
             kept.append(x)
+    # the crossover (TWIST): on's west half (oa) joins its east half (ob) by a Metal2 jog on the
+    # axis; op's west half (ob) rises at xs to a Metal3 bridge over the jog, which drops onto the
+    # stub from XM6's op drain (xd, east of the axis) on its way down to op's east half (oa)
+    ya, yb = ty["oa"], ty["ob"]
+    xs = min(ax - 0.6, wo - 0.3)
+    while not all(q[4] == "op" or q[0] - (xs + 0.19) >= 0.21 or (xs - 0.19) - q[2] >= 0.21
+                  or q[1] - (yb + 0.19) >= 0.21 or (yb - 0.19) - q[3] >= 0.21 for q in m2):
+        xs -= 0.05
+    assert xs > span_op[0] + 0.3, "mlsa: no room for op's crossover"
+    add("Metal1", "on", span_on[0], ya - 0.105, ax + 0.145, ya + 0.105)
+    add("Metal1", "on", ax - 0.145, yb - 0.105, span_on[1], yb + 0.105)
+    add("Metal1", "op", span_op[0], yb - 0.105, max(wo + 0.155, xs + 0.145), yb + 0.105)
+    add("Metal1", "op", min(xd - 0.145, ax + 0.33), ya - 0.105, span_op[1], ya + 0.105)
+    assert min(xd - 0.145, ax + 0.33) >= ax + 0.145 + 0.18 - 1e-6, "mlsa: on and op apart on oa"
+    assert ax - 0.145 - max(wo + 0.155, xs + 0.145) >= 0.18, "mlsa: on and op apart on ob"
+    b = (ax - 0.1, ya - 0.145, ax + 0.1, yb + 0.145)
+    add("Metal2", "on", *b)
+    m2.append(b + ("on",))
+    for y in (ya, yb):
+        box(cell, "Via1", ax - 0.095, y - 0.095, ax + 0.095, y + 0.095)
+    add("Metal2", "op", xs - 0.19, yb - 0.19, xs + 0.19, yb + 0.19)  # M2.d area
+    m2.append((xs - 0.19, yb - 0.19, xs + 0.19, yb + 0.19, "op"))
+    box(cell, "Via1", xs - 0.095, yb - 0.095, xs + 0.095, yb + 0.095)
+    for x in (xs, xd):
+        box(cell, "Via2", x - 0.095, yb - 0.095, x + 0.095, yb + 0.095)
+    add("Metal3", "op", xs - 0.145, yb - 0.1, xd + 0.145, yb + 0.1)
+    assert ivs["ob"][3][0] <= xs - 0.145 and xd + 0.145 <= ivs["ob"][3][1], "mlsa: op's bridge"
     # tracks; an east port with a gate changes to Metal3 at the first place east of its last
     # terminal where a Metal2 pad (0.8 um, M2.d area) clears the stubs that pass its track
     geo = {"W": W, "H": H, "m5": {"ML": y5}, "tracks": {"VSS": [(0.0, W, yR)], "VDD": [(0.0, W, yT)]},
-           "ty": ty, "T": T}
+           "ty": ty, "T": T, "x_ml": x_ml}
     for n, iv in ivs.items():
         y = ty[n]
+        if n in ("oa", "ob"):  # drawn above
+            continue
+        if n == "VREF":
+            add("Metal1", n, iv[1][0], y - 0.105, iv[1][1], y + 0.105)
+            continue
         if 1 not in iv:
             a, b = iv[3]
             add("Metal3", n, a, y - 0.1, b, y + 0.1)
@@ -843,6 +925,8 @@ def draw_mlsa_at(H_max, y5, spread):
                 xs += 0.05
             assert xs < span[n][1] + 1.4, "mlsa: no room for %s's Metal2 pad" % n
             b = xs + 0.15
+            if n == "MATCH":  # symmetric about the axis (see the mirror images above)
+                a = min(span[n][0] - 0.15, 2 * ax - b)
             for v in ("Via1", "Via2"):
                 box(cell, v, xs - 0.095, y - 0.095, xs + 0.095, y + 0.095)
             add("Metal2", n, xs - 0.19, y - 0.19, xs + 0.19, y + 0.19)  # M2.d area
@@ -912,7 +996,20 @@ def cells():
     assert (wg["W"], wg["H"], wg["m5"]) == (cg["W"], cg["H"], cg["m5"])
     assert all(wg["cols"][n] == cg["cols"][n] for n in ("BL", "BLB", "SL", "SLB"))
     sa, sg = draw_mlsa(cg["H"], cg["m5"]["ML"])
+    label_mlsa(sa, sg)
     return (cam, cg), (wk, wg), (sa, sg)
+
+
+def label_mlsa(sa, sg):
+    """mlsa's ports (spice/mlsa.sp), labelled on Metal3 in the cell itself, so that its own GDS
+    (mlsa.gds, for its DRC, LVS and extraction) and the rows hold one and the same cell: the
+    supplies on their rails, PRE_B, STROBE, VREF and MATCH at the east edge, ML on the short
+    Metal3 piece of its via stack."""
+    W = sg["W"]
+    for n in ("VSS", "VDD", "PRE_B", "STROBE", "VREF", "MATCH"):
+        a, b, y = [t for t in sg["tracks"][n] if t[1] > W - 0.001][0]
+        label(sa, "Metal3", W - 0.15, y, n)
+    label(sa, "Metal3", sg["x_ml"] + 0.25, sg["ty"]["ML"], "ML")
 
 
 # Supply straps at the row's east end, where the periphery meets the rows: Metal4, full height,
@@ -1017,13 +1114,18 @@ def png(path, view):
 
 
 if __name__ == "__main__":
-    # OUT.gds: mlrow.gds, or mlrep.gds for the replica row (spice/mlrep.sp: camcell_weak at bits 15
-    # and 14); the top cell is named after the file
+    # OUT.gds: mlrow.gds, mlrep.gds for the replica row (spice/mlrep.sp: camcell_weak at bits 15
+    # and 14), or mlsa.gds for the sense amplifier alone; the top cell is named after the file
     out = sys.argv[1]
     name = os.path.splitext(os.path.basename(out))[0]
-    assert name in ("mlrow", "mlrep"), "the output is named mlrow.gds or mlrep.gds"
+    assert name in ("mlrow", "mlrep", "mlsa"), "the output is named mlrow.gds, mlrep.gds or mlsa.gds"
+    assert name != "mlsa" or len(sys.argv) < 3, "the picture shows a row, not mlsa alone"
     CELLS = cells()
-    top = build(name, weak=(15, 14) if name == "mlrep" else ())
+    if name == "mlsa":  # the sense amplifier alone: the very cell that the rows place
+        top = CELLS[2][0]
+        CAM_W, CAM_H = CELLS[0][1]["W"], CELLS[0][1]["H"]
+    else:
+        top = build(name, weak=(15, 14) if name == "mlrep" else ())
     opt = db.SaveLayoutOptions()
     opt.select_cell(top.cell_index())
     ly.write(out, opt)

@@ -1,5 +1,5 @@
-# OWN MEASURE OF LU.b AND THE WIDE-LINE SPACE RULES ON BOTH DRAWN ROWS (needs the klayout module)
-RULES_ROWS    ?= mlrow mlrep
+# OWN MEASURE OF LU.b AND THE WIDE-LINE SPACE RULES ON BOTH DRAWN ROWS AND THE SENSE AMPLIFIER (needs the klayout module)
+RULES_ROWS    ?= mlrow mlrep mlsa
 RULES_REQUIRE ?= LU.b,M1.e,M1.f,M2.e,M2.f
 
 .PHONY: rules rules-test

@@ -10,12 +10,16 @@ XMB1N sb STROBE VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ fan-out 3: light STR
 XMB1P sb STROBE VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ fan-out 3: light STROBE pin
 XMB2N sd sb VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ fires tail after isolation opens
 XMB2P sd sb VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=1 $ drives tail, dummies, resets
-* INPUT ISOLATION
-XMI1 g1 STROBE ML VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ 1 um: g1 lags ML by ~60 ps (0.5: one code more)
+* INPUT ISOLATION: TRANSMISSION GATES
+XMI1 g1 STROBE ML VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ 1 um: at 2 um offset sigma rose to 14.7 mV at sf
 XMI2 g2 STROBE VREF VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ same as ML side: equal injection
+XMN1 g1 sb ML VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 $ isolates an inverter after XMI1: fs read -66 mV (was -214)
+XMN2 g2 sb VREF VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 $ same as ML side: equal injection
 * HALF SWITCHES ON ML AND VREF
-XMJ1 ML sb ML VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ half switch: takes its injection back
-XMJ2 VREF sb VREF VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ half switch: takes its injection back
+XMJ1 ML sb ML VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ half of XMI1: takes its injection back
+XMJ2 VREF sb VREF VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ half of XMI2: takes its injection back
+XMJN1 ML sd ML VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ half of XMN1: takes its sb edge back (ML kick 30 to 14 mV)
+XMJN2 VREF sd VREF VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ half of XMN2: VREF kick 4.6 to 2.1 mV
 * GATE DUMMIES, SOURCE AND DRAIN ON DELAYED STROBE
 XMD1 sd g1 sd VSS sg13_lv_nmos w=0.50u l=0.40u ng=1 $ 1/3 input: gate overshoot low, gain kept
 XMD2 sd g2 sd VSS sg13_lv_nmos w=0.50u l=0.40u ng=1 $ 1/3 input: gate overshoot low, gain kept

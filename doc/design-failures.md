@@ -338,9 +338,23 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   (0.64 V/ns for the replica), and the sense amplifier's input node g1 follows the matchline
   through the 1.0 um input switch into the 2.0 um input pair and about 4 fF of wire, about
   80 ps behind; the voltage lag is slope times delay.
-- Fix: open (`ottmatchline:spec:dynamic_threshold`): a faster input switch (wider, or a
-  transmission gate) against the matchline kick, a lighter input node, or stacks that leave a
-  slower slope at the strobe.
+- Cause, refined (2026-12-26): on the extracted row at fs g1 followed the matchline only 43 ps
+  behind at VREF + 50 mV; the rest came from the pmos input switch isolating early in STROBE's
+  rise, once STROBE is about a threshold above the matchline, so the amplifier sampled before
+  the strobe's midpoint (an inference from the runs, not probed). And the drawn amplifier's
+  systematic offset (section "The drawn sense amplifier favoured the matchline by 46 mV") read the data row a further 46 mV low at typical.
+- Attempts (scratch copies of the CI run's extracted rows with only the amplifier's widths
+  edited, build/helperB6/results.md, 2026-12-26): input switches at 1.5 and 2.0 um read -156 and
+  -128 mV at fs, and 2.0 um raised the offset sigma to 14.7 mV at sf; a 1.0 um nmos beside each
+  input switch on sb (a transmission gate) read -65 mV at fs but kicked a full-match matchline
+  by 29.8 mV (limit 30); with nmos half switches of 0.5 um on sd taking that edge back, -92, -52,
+  -50, -59 and -66 mV at typical, slow, fast, sf and fs, ML kick 14.5 mV.
+- Fix: the last of these drawn (XMN1/XMN2, XMJN1/XMJN2 in spice/mlsa.sp and layout/mlrow.py; the
+  row grew from 101.01 to 103.89 um, its matchline by about 2.8 fF), on top of the symmetric
+  wiring of that section. Extracted, dynamic bench: -2.8, +16.3, +3.4, +19.0 and -11.4 mV at typical,
+  slow, fast, sf and fs (build/exp14, 2026-12-26): the amplifier now samples at the strobe's
+  edge. Trial slices with 8 mismatch samples: codes 9 and 10 at slow and at fs (from 12 to 14
+  and 11 to 12), no cal_fail, ML kick up to 16.7 mV, VREF kick up to 4.2 mV.
 
 ## The ripple bench lost its stored bits on the extracted rows
 
@@ -352,3 +366,77 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   state).
 - Fix: both decks use the extracted names (xc0_q, xc15_qb). Rerun by hand on the CI run's own
   decks at typical and fs (build/exp13), and the dynamic bench at typical and fs; not yet in CI.
+
+## CI ran past its two hours
+
+- Failed: the project CI of the last submission (1ec8a20) did not end within its 7200 s; the run of 244ca56 here took
+  123 minutes (712 CPU-minutes on 8 cores): the drawn row's five row runs (17 CPU-minutes each)
+  ran first with three cores idle, and array300 (39 CPU-minutes), whose row comes late in the
+  locked order, started 66 minutes into the macro's runs and ran alone for its last 27 minutes.
+- Cause: the offset bench stepped at 10 ps (no step bound was given, so ngspice took the print
+  step) through 64 strobes: 15 CPU-seconds a run, 200 runs; the macro decks step at most 40 ps
+  at the default relative tolerance.
+- Fix: the offset bench steps at most 50 ps (at 100 ps, 3.5 CPU-seconds a run, at typical 8 of
+  40 samples moved by one ramp step of 1.9 mV, either way, as 7 did at 30 ps, and the sigma read
+  10.60 mV against 10.35; but with the transmission gates one fast sample stopped with
+  'timestep too small' in the bench's strobe buffer, and passed at 50, 30 and 10 ps); relative tolerance 2e-3 in the macro decks and a 100 ps step bound in those
+  without mismatch (array, array300, ripple, row; the slice keeps 40 ps, where mismatch samples
+  stopped at 130 to 160 ps steps). A typical slice: 18 % fewer Newton iterations, ml_diff
+  1082.7 mV against 1086.2, kicks within 0.2 mV, the same code and decisions; the array at slow
+  and fast: 24 % less CPU, clock to match 2.466 and 1.720 ns against 2.448 and 1.674, power and
+  codes the same (build/exp12). The two configurations are signed off side by side.
+
+## The drawn sense amplifier favoured the matchline by 46 mV
+
+- Failed: with mlsa extracted alone (its own GDS, the cell that both rows place) the offset bench
+  read -46.2 mV without mismatch at typical (schematic: -1.4 mV), and at sf 8 of 40 samples had
+  no figure (offset below the ramp's -60 mV) (build/exp12/off0_ext, off_ext_sf, 2026-12-26).
+  The rows carry the same drawing, so their reads had it too; it is common to the data rows and
+  the replica, so calibration took it up, but the dynamic bench's figures include it.
+- Cause: removing the extracted coupling capacitors net by net (build/exp12/dbg_off/sens.py)
+  brought the offset to +4.1 mV only without sd's: the delayed strobe sd, which rises 1.2 V as
+  the latch starts, couples 1.115 fF to op and 0.115 fF to on, so op starts about 100 mV above on.
+- Fix: mlsa's wiring in a fixed track order (layout/mlrow.py, draw_mlsa_at): on and op swap
+  tracks on the pair's axis, so each track's two halves are equally long and the nets beside
+  them see as much of on as of op; the tracks that cross the axis span it symmetrically, and
+  VREF has a Metal1 piece mirroring ML's. Extracted: sd to on/op 0.582/0.537 fF, to g1/g2
+  0.133/0.137 fF. Offset without mismatch +2.35 mV at typical (the bench's step is 1.86 mV).
+  Offset sigma over 40 samples on the extracted mlsa 6.0/6.4/5.7/6.6/5.5 mV at
+  typical/slow/fast/sf/fs (schematic, CI 244ca56: 10.3 to 13.3: the drawn latch nodes carry
+  about 6.7 fF of wire, so the pair integrates longer before the latch takes over). The
+  dynamic bench, which read the static offset too, gave -46/-6/-91/-8/-137 mV (from
+  -113/-59/-157/-67/-214; build/exp13, 2026-12-26). VDD shields beside on and op balanced sd as
+  well but added 2.1 fF to each. Still unequal: the SR latch's MATCH-on and qb-op couplings,
+  0.2 to 0.3 fF above MATCH-op and qb-on; on/op grew to 6.63/6.84 fF and x1/x2 to 4.19/3.96.
+
+## Power: where the 1.58 mW goes
+
+- Failed: 1.58 mW at typical against 1 mW (above, "The drawn rows' wiring raised the power").
+- Measured (build/helperC6/REPORT.md: the CI run's typical array deck with each block class fed
+  through its own 0 V ammeter, a scratch diagnostic; the parts add up to the total within
+  0.0001 mW): search-line drivers and lines 0.439 mW (each line 75 fF: 57 fF of row wire, 16 of
+  compare gates; one of SL/SLB rises and falls in every column on every search), matchline
+  precharge and keepers 0.296 (17 matchlines of 37 fF discharge fully on random keys), the
+  delay line 0.228 (of it about 0.10 static: its comparator's mirror conducts while IN is low
+  and its tail stays on after the trip), the sense amplifiers' strobe buffers sb/sd 0.217,
+  phase 0.210 (PRE_B also drives the 16 bit-line precharge gates, idle during searches), the
+  amplifiers' resets and latches 0.163, the rest 0.025.
+- Attempt 1 (scratch, typical only, not landed): the comparator's mirror switched off while IN
+  is low and its tail gated by IN and not OUT, and the bit-line precharge driven from EVAL_W:
+  1.489 mW, 0 errors, code 10, clock to match 1.838 ns.
+- Estimated further: search-line wire in the cell (-0.08 mW for 30 % less), the strobe buffer's
+  layout and sizes (-0.05), driver tapers (-0.03); under 1 mW needs search lines that switch
+  only on changed key bits (about -0.19) and perhaps a lower matchline swing (about -0.1).
+- Fix: open (`ottmatchline:spec:power`).
+
+## The extraction counts a same-net device's diffusion twice
+
+- Seen: in the extracted mlsa the half switch XMJ1, whose source and drain are both ML, carries
+  2.50 um2 and 28.1 um of source diffusion, beside its own 0.17 um2 drain, while the other
+  devices on ML keep their own areas (0.88 um2 of p and 0.44 um2 of n diffusion in all); XMJ2 on
+  VREF likewise (2.25 um2), and the gate dummies XMD1/XMD2 (source and drain on sd) 5.5 um2 on
+  sd. Which device takes the lump changes with the drawing's order.
+- Cause: signoff's Magic extraction, not the drawing; it errs high, by about 4 fF a matchline
+  and 5.6 fF on sd, about 0.035 mW of the power in all (helper estimate from a standalone run).
+- Fix: none in the design; the figures are taken as extracted. Listed as `tool:` in
+  `signoff/pending` (kit_ext_same_net_diffusion).
