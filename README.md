@@ -36,27 +36,25 @@ The benches simulate the drawn rows and sense amplifier: `signoff` extracts mlro
 mlrep and mlsa alone (the cell that both rows place; the offset bench and the slice's stand-in
 sense amplifiers use it) from their layout (`layout/mlrow.py`) with their wiring capacitance; the
 periphery, ctrl (Icarus through ngspice's d_cosim) and the delay-line bench are schematics.
-Figures marked "trial" come from single `signoff sim` runs of 2026-12-26 on this design
-(folders named in `doc/design-failures.md`); those marked "CI 244ca56" from the CI run of
-2026-12-25 on a clean clone of commit 244ca56, before the sense amplifier's transmission gates
-and symmetric wiring, and are kept only where no newer run exists.
+Every figure in the table comes from the CI run of 2026-12-26 on a clean clone of commit
+8f36341, except where a row says otherwise.
 
 | figure | limit | result | bench, source |
 |---|---|---|---|
-| whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | trial: 0 at typical, code 10; CI 244ca56: 0 at all five corners | `array`, extracted rows |
-| clock to slowest match output | <= 3 ns | trial: 1.90 (typical); CI 244ca56: 1.86 (typical), 2.45 (slow), 1.67 (fast), 2.03 (sf), 1.96 (fs) | `array`, extracted rows |
-| supply power, 200 MHz, random keys | <= 1 mW at typical | **trial: 1.62 at typical, missed** | `array`, extracted rows |
-| calibrated code under mismatch, 8 samples a corner | (3 to 12 aimed) | trial: 9-11 (slow), 9-10 (fs), no cal_fail; CI 244ca56 (before the transmission gates): 10-12 (typical), 12-14 (slow), 10-11 (fast), 10-12 (sf), 11-12 (fs) | `slice`, extracted rows |
-| matchline difference at the strobe, 8 mismatch samples a corner | >= 150 mV | trial: at least 489 (slow), 1173 (fs) | `slice`, extracted rows |
-| slice decisions, kickback and search-line skew under mismatch | 0 errors, 10 mV, 30 mV, 20 ps | trial (slow and fs, 16 runs): 0 errors, at most 4.3 mV on VREF, 17.1 mV on a full-match matchline and 9.0 ps | `slice`, extracted rows |
-| the drawn row with the periphery after calibration: one-bit mismatch at each of 16 positions in both polarities, masked bits, full match | 0 errors | trial: 0 at typical, code 10, with the 14 stand-in sense amplifiers extracted too | `row` in `signoff/mlrow.toml`, extracted rows and mlsa |
-| search errors and cell flips under 100 mV ripple | 0 | CI 244ca56 (before the transmission gates): 0 errors and 0 flips at all five corners | `ripple`, extracted rows |
-| sense-amplifier offset sigma, 40 samples | <= 15 mV | trial: 8.2 (typical), 9.6 (slow), 6.5 (fast), 9.7 (sf), 6.4 (fs) | `offset`, extracted mlsa |
-| dynamic threshold (lower of data row and replica) | >= -150 mV | trial: -2.8 (typical), +16.3 (slow), +3.4 (fast), +19.0 (sf), -11.4 (fs) | `dynamic`, extracted rows |
-| delay-line step ratio, max/min | <= 1.5 | CI 244ca56: 1.26 (typical), 1.27 (slow), 1.25 (fast), 1.31 (sf), 1.23 (fs) | `dline`, schematic |
-| delay-line code 15 | <= 1.4 ns | CI 244ca56: 1.13 (typical), 1.22 (slow), 1.18 (fast), 1.09 (sf), 1.26 (fs) | `dline`, schematic |
-| whole pattern at 300 MHz (stretch) | 0 errors | CI 244ca56: 0 at typical, code 11, clock to match 1.85 ns | `array300`, extracted rows |
-| drawn rows mlrow and mlrep and mlsa alone: kit DRC, LVS | 0 errors, match | 0 errors, match (helper runs of `signoff run signoff/mlrow.toml --only drc,lvs,pex,faults`); rows 103.89 x 11.93 um (1238.9 um2), mlsa 28.47 x 10.84 um | `signoff/mlrow.toml`, drawn |
+| whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | 0 at typical, slow, fast, sf and fs; codes 10, 10, 10, 9, 10 | `array`, extracted rows |
+| clock to slowest match output | <= 3 ns | 1.90 (typical), 2.45 (slow), 1.73 (fast), 2.04 (sf), 1.96 (fs) | `array`, extracted rows |
+| supply power, 200 MHz, random keys | <= 1 mW at typical | **1.62 at typical, missed**; 1.27 (slow), 2.07 (fast), 1.30 (sf), 1.99 (fs) | `array`, extracted rows |
+| calibrated code under mismatch, 8 samples a corner | (3 to 12 aimed) | 9-10 (typical), 9-11 (slow), 9-10 (fast), 8-10 (sf), 9-10 (fs); no cal_fail in the 40 runs | `slice`, extracted rows |
+| matchline difference at the strobe, 8 mismatch samples a corner | >= 150 mV | at least 858 (typical), 489 (slow), 1208 (fast), 515 (sf), 1173 (fs) | `slice`, extracted rows |
+| slice decisions, kickback and search-line skew under mismatch | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 4.6 mV on VREF, 17.2 mV on a full-match matchline and 9.0 ps, in all 40 runs | `slice`, extracted rows |
+| the drawn row with the periphery after calibration: one-bit mismatch at each of 16 positions in both polarities, masked bits, full match | 0 errors | 0 at typical, slow, fast, sf and fs; codes 10, 10, 9, 8, 10; SIGNOFF PASS for `signoff/mlrow.toml` | `row`, extracted rows and mlsa |
+| search errors and cell flips under 100 mV ripple | 0 | 0 errors and 0 flips at typical, slow, fast, sf and fs; codes 9, 10, 9, 8, 10 | `ripple`, extracted rows |
+| sense-amplifier offset sigma, 40 samples | <= 15 mV | 8.2 (typical), 9.6 (slow), 6.5 (fast), 9.7 (sf), 6.4 (fs); means 0.05 to 0.97 mV | `offset`, extracted mlsa |
+| dynamic threshold (lower of data row and replica) | >= -150 mV | -2.8 (typical), +16.3 (slow), +3.4 (fast), +19.0 (sf), -11.4 (fs) | `dynamic`, extracted rows |
+| delay-line step ratio, max/min | <= 1.5 | 1.24 (typical), 1.30 (slow), 1.28 (fast), 1.34 (sf), 1.20 (fs) | `dline`, schematic |
+| delay-line code 15 | <= 1.4 ns | 1.14 (typical), 1.23 (slow), 1.19 (fast), 1.10 (sf), 1.26 (fs) | `dline`, schematic |
+| whole pattern at 300 MHz (stretch) | 0 errors | 0 at typical, code 10, clock to match 1.86 ns, 2.38 mW | `array300`, extracted rows |
+| drawn rows mlrow and mlrep and mlsa alone: kit DRC, LVS | 0 errors, match | 0 errors, match; rows 103.89 x 11.93 um (1238.9 um2), mlsa 28.47 x 10.84 um (308.6 um2) | `signoff/mlrow.toml`, drawn |
 | LU.b and the space beside wide lines (own measure) | 0 | 0 on both rows and mlsa (TopMetal2 not drawn, so its rule is not judged) | `make rules`, drawn |
 | model against transistors, search delay | <= 15 % | not built yet | `model` |
 
@@ -75,10 +73,10 @@ from the typical array run of an earlier CI run (commit f481267), on the schemat
 the old delay line; they are not redrawn yet. `doc/mlrow_layout.png` shows the end of the
 drawn row with the sense amplifier.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The CI run of 244ca56
-ended SIGNOFF OPEN for `signoff/mlrow.toml` and SIGNOFF FAIL for `signoff/ottmatchline.toml`
-(the ripple deck read the cells' stored bits under their schematic names; mended since), and the
-project CI of the last submission (1ec8a20) did not end within its 7200 s.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The CI run of 8f36341
+ended SIGNOFF PASS for `signoff/mlrow.toml` and SIGNOFF OPEN for `signoff/ottmatchline.toml`
+(exit 0): every row that fails is on the pending list (power, and the model, logic and flow rows
+whose parts are not built).
 
 ## Running it
 
@@ -104,12 +102,17 @@ kit's own KLayout LVS on both rows; `make mlrow-png`, the layout picture; `make 
 matplotlib). The runs too long for CI are `make crossings`, `make drift`, `make replica-open`
 and `make slice-mc`; `RECORD=1` appends their result to `doc/runs.md`.
 
-The CI run of commit 244ca56 on a clean clone took about 123 minutes of wall time on 8 cores
-(712 CPU-minutes), and the project CI of the next submission ran past its 7200 s. Since then the
-offset bench steps at 50 ps instead of 10 (3 times less CPU), the macro decks run at a relative
-tolerance of 2e-3 with a 100 ps step bound where they have no mismatch (about 25 % less CPU
-for the array), and `make test` signs off the two configurations side by side. The specification
-aims at 30 minutes; the item stands in `signoff/pending` as `ci_time`.
+The CI run of commit 8f36341 on a clean clone took 98 minutes of wall time on 8 cores (5897 s;
+ngspice's CPU-minutes: array 212 for five corners, array300 29, slice 301 for 40 runs, row 117
+for five corners, ripple 48, offset 24 for 200 runs, dline and its fault 10, dynamic under 1).
+That of 244ca56 took 123 minutes, and the project CI of the next submission ran past its
+7200 s. In 8f36341 the offset bench steps at 50 ps instead of 10, the macro decks run at a
+relative tolerance of 2e-3 with a 100 ps step bound where they have no mismatch, and `make test`
+signs off the two configurations side by side. Running side by side put 13 simulations on the
+8 cores for the row bench's first 24 minutes, and the runs that shared them took 50 to 70 % more
+CPU time (the typical slice samples 1 to 6 against 7 and 8), so the gain is smaller than the
+CPU cuts alone. The specification aims at 30 minutes; the item stands in `signoff/pending` as
+`ci_time`.
 
 ## Tools
 
@@ -144,15 +147,12 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 
 `signoff/pending` holds every open row with its reason; CI prints it after each run. In short:
 
-- Supply power: 1.62 mW at typical (trial) against 1 mW (`ottmatchline:spec:power`). Measured
-  by block: search lines and their drivers 0.44 mW, matchline precharge 0.30, delay line 0.23,
-  the sense amplifiers' strobe buffers 0.22, phase 0.21, their latches 0.16 (on 1.58 mW, before
-  the transmission gates). One scratch attempt (the delay line's comparator off while idle, the
-  bit-line precharge on EVAL_W) gave 1.49 mW; under 1 mW needs search lines that switch only
-  on changed key bits, or a lower matchline swing.
-- The calibrated code: trial slices give 9 to 11 at slow and fs, within the 3 to 12 aimed at;
-  the other corners are not yet run under mismatch with the transmission gates
-  (`calibration_range`).
+- Supply power: 1.62 mW at typical against 1 mW (`ottmatchline:spec:power`). Measured by
+  block: search lines and their drivers 0.44 mW, matchline precharge 0.30, delay line 0.23, the
+  sense amplifiers' strobe buffers 0.22, phase 0.21, their latches 0.16 (on 1.58 mW, before the
+  transmission gates). One scratch attempt (the delay line's comparator off while idle, the
+  bit-line precharge on EVAL_W) gave 1.49 mW; under 1 mW needs search lines that switch only on
+  changed key bits, or a lower matchline swing.
 - The corner crossings have not been rerun since the tracking delay line and the drawn rows
   (`corner_crossings`).
 - The kit's KLayout DRC deck misses part of LU.b and the space between two wide lines, its LVS

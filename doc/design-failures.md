@@ -355,6 +355,8 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   slow, fast, sf and fs (build/exp14, 2026-12-26): the amplifier now samples at the strobe's
   edge. Trial slices with 8 mismatch samples: codes 9 and 10 at slow and at fs (from 12 to 14
   and 11 to 12), no cal_fail, ML kick up to 16.7 mV, VREF kick up to 4.2 mV.
+  CI of 8f36341: the same dynamic figures; codes 8 to 11 over the 40 slice runs at the five
+  corners, no cal_fail, ML kick at most 17.2 mV, VREF kick 4.6 mV.
 
 ## The ripple bench lost its stored bits on the extracted rows
 
@@ -385,6 +387,10 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   1082.7 mV against 1086.2, kicks within 0.2 mV, the same code and decisions; the array at slow
   and fast: 24 % less CPU, clock to match 2.466 and 1.720 ns against 2.448 and 1.674, power and
   codes the same (build/exp12). The two configurations are signed off side by side.
+- Result: CI of 8f36341 took 98 minutes (5897 s) on a clean clone, its simulations 740
+  CPU-minutes: side by side, 13 runs shared the 8 cores for the row bench's first 24 minutes,
+  and the runs that shared them took 50 to 70 % more CPU time (typical slice samples 1 to 6:
+  640 to 708 s; 7 and 8: 422 s), which took back most of the cuts. Still open (`ci_time`).
 
 ## The drawn sense amplifier favoured the matchline by 46 mV
 
