@@ -446,3 +446,14 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   and 5.6 fF on sd, about 0.035 mW of the power in all (helper estimate from a standalone run).
 - Fix: none in the design; the figures are taken as extracted. Listed as `tool:` in
   `signoff/pending` (kit_ext_same_net_diffusion).
+
+## The delay line's code 15 at slow process, 1.32 V, 85 C
+
+- Failed: `make crossings` (doc/runs.md, 2026-12-26 06:07, commit 22122d6) gave code 15 at
+  1.496 ns at ss, 1.32 V, 85 C, VREF 0.76 V, against the own row dline_code15's 1.4 ns; the
+  slice there calibrated to code 10 with no cal_fail and read every search right, and the other
+  four crossings passed (codes 7 to 11).
+- Cause: the delay line compares its own swing with VREF, so that it tracks the matchline; at
+  1.32 V with VREF 0.76 V that swing is 0.56 V, and slow hot transistors stretch each step.
+- Fix: open (`corner_crossings`): a shorter step at the high supply, or the range's top checked
+  against the high phase at that crossing.

@@ -107,3 +107,20 @@ Figures below come from the schematics unless a record says otherwise (each reco
 - replica_open search_errors = 0 at code 15 PASS
 - replica_open errors = 1 (array_tb counts cal_fail as one), ml_diff_mv = 1188.8, t_search_ns = 2.059
 
+## 2026-12-26 06:07 UTC: make crossings (design review S4)
+
+- Command: `signoff sim -j 8 --samples 0 --out build/runs/crossings runs/crossings.toml slice dline --corner x_ss_hv_cold,x_ss_hv_hot,x_ff_lv_hot,x_ss_cold_bcs,x_ff_hot_wcs`
+- Commit at the start: 22122d6
+- Corner(s): x_ss_hv_cold, x_ss_hv_hot, x_ff_lv_hot, x_ss_cold_bcs, x_ff_hot_wcs
+- Netlists, as signoff sim said: Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_1, sg13g2_buf_2, phase, dline and 4 more; runs in build/runs/crossings/spec
+- Verdict: **FAIL (x_ss_hv_hot)**
+
+| corner | where | cal_code | cal_fail | search_errors | errors | ml_diff_mv | t_search_ns | dline range ns | step ratio | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| x_ss_hv_cold | ss 1.32 V 0 C VREF 0.76 res/cap typ/typ | 11 | 0 | 0 | 0 | 1223.7 | 2.131 | 0.409 to 1.216 | 1.37 | PASS |
+| x_ss_hv_hot | ss 1.32 V 85 C VREF 0.76 res/cap typ/typ | 10 | 0 | 0 | 0 | 1242.4 | 2.308 | 0.410 to 1.496 | 1.22 | FAIL: dline code 15 1.496 ns > 1.4 |
+| x_ff_lv_hot | ff 1.08 V 85 C VREF 0.84 res/cap typ/typ | 7 | 0 | 0 | 0 | 591.7 | 1.576 | 0.278 to 1.035 | 1.35 | PASS |
+| x_ss_cold_bcs | ss 1.08 V 0 C VREF 0.84 res/cap bcs/bcs | 10 | 0 | 0 | 0 | 626.0 | 2.426 | 0.414 to 1.229 | 1.29 | PASS |
+| x_ff_hot_wcs | ff 1.32 V 85 C VREF 0.76 res/cap wcs/wcs | 9 | 0 | 0 | 0 | 1215.8 | 1.596 | 0.273 to 1.190 | 1.27 | PASS |
+- signoff sim exited with 1
+
