@@ -153,15 +153,16 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
   transmission gates). One scratch attempt (the delay line's comparator off while idle, the
   bit-line precharge on EVAL_W) gave 1.49 mW; under 1 mW needs search lines that switch only on
   changed key bits, or a lower matchline swing.
-- The corner crossings have not been rerun since the tracking delay line and the drawn rows
-  (`corner_crossings`).
+- The corner crossings (`make crossings`, 2026-12-26): all five calibrate without cal_fail and
+  read every search right, but the delay line's code 15 takes 1.496 ns at slow process, 1.32 V,
+  85 C against the own 1.4 ns (`corner_crossings`).
 - The kit's KLayout DRC deck misses part of LU.b and the space between two wide lines, its LVS
   deck counts the tap cells as devices, and signoff's Magic extraction lumps a net's diffusion
   onto a device whose source and drain are both on it; all three are `tool:` rows.
 - CI takes longer than aimed at (`ci_time`).
 - The model, the logic bench in Icarus and Verilator, the reset test and the OpenROAD flow on
   ctrl, with their rows, the datasheet, the model and logic faults: not built yet.
-- The runs outside CI are recorded in `doc/runs.md`, all before the drawn rows and the tracking
-  delay line except replica-open: replica-open passed (cal_fail = 1), drift passed at tt with
-  2 samples, the crossings failed, and slice-mc has run with 2 samples only; its 100-sample
-  record is open (`slice_mc`).
+- The runs outside CI are recorded in `doc/runs.md`: the crossings above; replica-open passed
+  (cal_fail = 1) on the extracted data rows; drift (tt, 2 samples) and slice-mc (2 samples) ran
+  only before the drawn rows and the tracking delay line, and the 100-sample record is open
+  (`slice_mc`).
