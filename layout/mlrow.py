@@ -79,11 +79,29 @@ def label(cell, layer, x, y, text):
     cell.shapes(ly.layer(*TXT[layer])).insert(db.Text(text, db.Trans(g5(x), g5(y))))
 
 
+TIE_TEXT = (63, 0)  # the kit LVS deck's tap-device label layer ('sub!', 'well')
+
+
 def pcell(kind, **p):
     key = (kind, tuple(sorted(p.items())))
     if key not in _variants:
         _variants[key] = ly.create_cell(kind, "SG13_dev", p)
+        if kind in ("ptap1", "ntap1"):
+            _variants[key] = tie(kind, _variants[key])
     return _variants[key]
+
+
+def tie(kind, tap):
+    """A plain substrate or well tie: the tap PCell's shapes without its TEXT label. The kit's
+    KLayout LVS deck extracts a labelled tap as a ptap1/ntap1 device between the supply and the
+    substrate or well; unlabelled, the same diffusion is a tie that joins them, as in the
+    schematics (bulks on VSS and VDD)."""
+    cell = ly.create_cell("tie_sub" if kind == "ptap1" else "tie_well")
+    skip = ly.find_layer(*TIE_TEXT)
+    for li in ly.layer_indexes():
+        if li != skip:
+            cell.shapes(li).insert(tap.shapes(li))
+    return cell
 
 
 def boxes(cell, layer):

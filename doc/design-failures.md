@@ -457,3 +457,17 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   1.32 V with VREF 0.76 V that swing is 0.56 V, and slow hot transistors stretch each step.
 - Fix: open (`corner_crossings`): a shorter step at the high supply, or the range's top checked
   against the high phase at that crossing.
+
+## The kit's LVS deck read the taps as devices
+
+- Failed: `make lvs-kit` reported no match on either row; the project made the deck's extracted
+  ptap1 and ntap1 devices wires with a script before comparing, and listed the deck as at fault.
+- Cause: the kit's convention, not a fault of its deck. A tap PCell carries a 'sub!' or 'well'
+  text on the TEXT layer, and the deck extracts such a labelled tap as a device between the
+  supply and the substrate or well net (three devices in mlrow: the cells' well, mlsa's well and
+  the substrate), while the schematics tie the bulks straight to VDD and VSS.
+- Fix: the rows draw their taps as plain ties, the tap PCell's shapes without that text
+  (`tie` in layout/mlrow.py), which the deck joins to the substrate and well as the schematics
+  do. `make lvs-kit` now compares the deck's extraction as it comes out: mlrow and mlrep match
+  (2026-12-26, before the cell was redrawn); signoff's DRC, LVS and extraction of mlrow, mlrep
+  and mlsa pass as before, and the own rule measure finds 0 violations.
