@@ -1,19 +1,16 @@
 #!/usr/bin/env python3
 """Draws mlrow (16 camcell + mlsa, spice/mlrow.sp), the replica row mlrep (spice/mlrep.sp:
 camcell_weak at bits 15 and 14) or the sense amplifier mlsa alone (spice/mlsa.sp; the very cell
-that both rows place, as the top cell of its own GDS) on IHP SG13G2 with the kit's device PCells.
+that both rows place, as the top cell of its own GDS) on IHP SG13G2 (mlsa from the kit's device
+PCells).
 
 Usage: $PYTHON_EXE layout/mlrow.py OUT.gds [OUT.png]    (OUT named mlrow.gds, mlrep.gds or mlsa.gds;
        no picture with mlsa.gds)
 
-Style, camcell and camcell_weak: a small channel router (draw_block). Each cell has device rows
-(nmos, then pmos mirrored); in row coordinates every gate leaves downwards through a poly contact
-and every source/drain upwards, each on its own vertical Metal2 stub, to a horizontal Metal3 track
-of its net in the channel beside the row; a net with tracks in several channels is joined by a
-vertical Metal4 column. Ports that cross a camcell (BL, BLB, SL, SLB) are full-height Metal4
-columns; WL, VDD and VSS are full-width Metal3 tracks, and the matchline runs on Metal5 above its
-own short Metal3 track and on into mlsa, so cells abut into the row and rows stack into the array
-at the cell's height.
+Style, camcell and camcell_weak: devices placed by hand and wired locally (draw_cam; the reasons
+are at CAM_W): BL, BLB (Metal2), SL (Metal4) and SLB (Metal5) full-height columns, WL, VDD and
+VSS full-width Metal1 lines and the matchline a full-width Metal3 line that runs on into mlsa's
+Metal5, so cells abut into the row and rows stack into the array at the cell's height.
 Style, mlsa: drawn with local wiring by its own function (draw_mlsa; the reasons are at its
 head): an nmos and a pmos row facing one channel (the pmos row at the bottom, see FLIP), each
 net one short Metal1 (or, with no gate, Metal3) track there with stubs straight from its
@@ -23,15 +20,14 @@ the west, PRE_B, STROBE, VREF and MATCH on Metal3 to the row's east edge, and th
 rails that end on two Metal4 straps there (their width is argued at STRAP_W). mlsa has its own
 substrate and well ties under its rails and its port labels in the cell (label_mlsa), so that it
 is checked and extracted alone from mlsa.gds, the same cell as in the rows.
-Neighbours that share a net of the same width share their diffusion strip (Dev share=True), and a
-net wired by such a strip alone (camcell n1, n2; mlsa s1, s2) gets no metal.
+In mlsa, neighbours that share a net of the same width share their diffusion strip (Dev
+share=True), and a net wired by such a strip alone (s1, s2) gets no metal.
 Device sizes are the schematics' (spice/camcell.sp, spice/camcell_weak.sp, spice/mlsa.sp), where
 the reasons stand. Only the drawing of a few mlsa devices differs, as parallel parts that LVS
 merges back: XM1, XM2 and XMT as two devices each (common centroid, split tail), XM3 to XM6,
 XMB2N, XMI1, XMI2, XMN1 and XMN2 in two fingers and XMB2P in three where the schematic has one
 (fingers of 1 um at most).
 """
-import math
 import os
 import sys
 
@@ -43,21 +39,11 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers library SG13_dev)
 LAY = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
        "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
        "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0), "pSD": (14, 0)}
-PIN = {"Metal3": (30, 2), "Metal4": (50, 2)}
-TXT = {"Metal3": (30, 25), "Metal4": (50, 25)}
-PITCH = 0.42        # Metal2..4 track pitch: 0.20 wide + 0.21 space (M2.b..M4.b), on the 5 nm grid
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2)}
+TXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
 YG = -0.45          # gate contact centre below the active edge (Cnt on poly 0.37 from Activ)
 GAP = 0.30          # Activ to Activ between devices (Act.b 0.21; keeps M1/M2 pads 0.39 apart)
 TAPGAP = 0.45       # tap active to a device active (pSD/nSD and NWell margins)
-STUB = 0.45         # pad to first track (Metal2 stub 0.435 + STUB long at least: M2.d 0.144 um2)
-EDGE = 0.25         # outer track to the channel's edge: 0.3 between tracks of abutting channels
-NEAR_DROP = 0.80    # a near track (camcell's matchline) this much nearer its row than the first
-#                     track: 1.02 um from the next track's Metal3 (VSS) instead of 0.22, and the
-#                     Metal5 line above it as low, over the compare row; its Metal2 stub 0.49 um
-#                     long, so 0.30 wide (M2.d 0.144 um2). Matchline measured (fF, 16 cells and
-#                     mlsa): 18.36 at 0.45 (stub 0.84 long), 18.01 at 0.57, 17.77 at 0.70, 17.65
-#                     at 0.80, 17.66 at 0.90, 17.89 at 1.00 (q's and qb's share grows)
-
 ly = db.Layout()
 ly.dbu = 0.001
 LI = {k: ly.layer(*v) for k, v in LAY.items()}
@@ -163,220 +149,6 @@ def place(devs, x=0.0):
     return row, x
 
 
-def draw_block(name, rows, width, full=None, cols_fixed=None, m5=(), near=None, cols_at=None,
-               margin=0.35, tops=None, ntr_min=None, xshift=None):
-    """The router, for camcell and camcell_weak. rows: list of (list of Dev, mirrored), each
-    centred in the width (xshift: {row: dx} moves a row by dx). full: {channel: [nets]}
-    full-width tracks, channel = (row index, 'g' or 'sd'). near: {channel: [nets]} tracks next to
-    the row (short stubs). cols_fixed: {net: x} full-height Metal4 columns (ports); cols_at: {net:
-    x} a net's column placed by hand (for its neighbours). m5: nets that also run full width on
-    Metal5, away from the substrate and the Metal3 tracks. tops, ntr_min: a row's lowest track
-    start and a channel's least track count (a variant cell drawn to its master's heights).
-    Returns the cell and its geometry (tracks, columns by net)."""
-    full = full or {}
-    near = near or {}
-    cols_fixed = dict(cols_fixed or {})
-    cell = ly.create_cell(name)
-    # place devices along each row
-    placed = []  # per row: list of (dev, xoffset)
-    for devs, _ in rows:
-        placed.append(place(devs, margin))
-    W = width
-    for r, (row, x) in enumerate(placed):  # rows centred
-        s = (W - margin - x) / 2 + (xshift or {}).get(r, 0.0)
-        for k, (d, xo) in enumerate(row):
-            row[k] = (d, xo + round(s / 0.005) * 0.005)
-    # terminals per channel
-    terms = []  # (row, ch, x, yloc, kind, net, poly, dev, xo)
-    for r, (row, _) in enumerate(placed):
-        for d, xo in row:
-            for (tx, ty, k, n, p) in d.terminals():
-                terms.append((r, k, tx + xo, ty, k, n, p, d, xo))
-    # a net that only joins devices on one shared strip is wired by the diffusion alone
-    spots, count, lpads = {}, {}, []
-    for t in terms:
-        spots.setdefault(t[5], set()).add((t[0], t[1], round(t[2], 3)))
-        count[t[5]] = count.get(t[5], 0) + 1
-    local = {n for n, sp in spots.items() if len(sp) == 1 and count[n] > 1 and n not in cols_fixed
-             and n not in m5 and all(n not in v for v in list(full.values()) + list(near.values()))}
-    for t in terms:  # the shared strip keeps its Metal1 pad (M1.d area)
-        if t[5] in local:
-            r, yl, x = t[0], t[3], t[2]
-            lpads.append((r, x, yl))
-    terms = [t for t in terms if t[5] not in local]
-    channels = sorted({(t[0], t[1]) for t in terms} | set(full))
-    nets_in = {}
-    for t in terms:
-        nets_in.setdefault(t[5], set()).add((t[0], t[1]))
-    for ch, ns in full.items():
-        for n in ns:
-            nets_in.setdefault(n, set()).add(ch)
-    # Metal4 columns: ports fixed; a net in several channels gets the free grid x nearest its middle
-    g0 = max(margin / 2 + 0.105, 0.25)  # Via3 endcap
-    grid = [round(g0 + k * PITCH, 3) for k in range(int(W / PITCH) + 1)]
-    grid = [g for g in grid if 0.2 <= g <= W - 0.2]
-    used = set()
-    for n, x in cols_fixed.items():
-        used |= {g for g in grid if abs(g - x) < PITCH - 0.001}
-    cols = dict(cols_fixed)
-    for n in sorted(nets_in, key=lambda n: -len(nets_in[n])):
-        if n in cols or (len(nets_in[n]) < 2 and n not in m5):
-            continue
-        xs = sorted(t[2] for t in terms if t[5] == n)
-        mid = (xs[(len(xs) - 1) // 2] + xs[len(xs) // 2]) / 2
-        g = min((g for g in grid if g not in used), key=lambda g: abs(g - mid))
-        if n in (cols_at or {}):
-            g = cols_at[n]
-        used.add(g)
-        cols[n] = g
-    # tracks per channel: full and near tracks first, then pairs, then left-edge packing
-    tracks = {}  # (ch, net) -> (index, interval)
-    ntr = {}
-
-    def pack(ch, ivs, first):
-        """Packs a channel's tracks (full and near ones first, then left-edge); returns their
-        number."""
-        occ = []  # per track: occupied intervals
-
-        def fits(i, n):
-            return all(ivs[n][0] - b >= 0.25 or a - ivs[n][1] >= 0.25 for a, b in occ[i])
-
-        def put(i, n, whole=False):
-            while i >= len(occ):
-                occ.append([])
-            occ[i].append((-1e3, 1e3) if whole else ivs[n])
-            tracks[(ch, n)] = (i, ivs[n])
-        for n in first:
-            put(len(occ), n, True)
-        for n in sorted((n for n in ivs if n not in first), key=lambda n: ivs[n][0]):
-            i = 0
-            while i < len(occ) and not fits(i, n):
-                i += 1
-            put(i, n)
-        return len(occ)
-
-    for ch, k in (ntr_min or {}).items():  # a variant cell keeps its master's channel heights
-        ntr[ch] = k
-    for ch in channels:
-        ivs = {}
-        for t in terms:
-            if (t[0], t[1]) == ch:
-                a, b = ivs.get(t[5], (1e9, -1e9))
-                ivs[t[5]] = (min(a, t[2]), max(b, t[2]))
-        for n in list(ivs) + [n for n in full.get(ch, []) if n not in ivs]:
-            a, b = ivs.get(n, (1e9, -1e9))
-            if n in cols:
-                a, b = min(a, cols[n]), max(b, cols[n])
-            if n in full.get(ch, []):
-                a, b = -1e3, 1e3
-            a, b = a - 0.145, b + 0.145
-            if b - a < 0.8:  # Metal3 minimum area
-                c = (a + b) / 2
-                a, b = c - 0.4, c + 0.4
-            if n in full.get(ch, []):
-                a, b = 0.0, W
-            elif a < 0.105:  # inside the cell, still 0.8 um long
-                a, b = 0.105, max(b, 0.905)
-            elif b > W - 0.105:
-                a, b = min(a, W - 0.905), W - 0.105
-            ivs[n] = (a, b)
-        first = [n for n in near.get(ch, []) if n in ivs] + [n for n in full.get(ch, [])]
-        ntr[ch] = max(pack(ch, ivs, first), ntr.get(ch, 0))
-    # vertical stacking of rows: local extents, then block y of each row origin
-    yorig, y, sd_tops = [], 0.0, []
-    geo_rows = []
-    for r, ((row, _), (devs, mir)) in enumerate(zip(placed, rows)):
-        sd_top = max(max(t[3] for t in terms if t[0] == r and t[4] == "sd") + 0.145,
-                     max(d.top for d in devs) + 0.2, (tops or {}).get(r, 0.0))
-        sd_tops.append(sd_top)
-        t0_sd = sd_top + STUB  # first track: every Metal2 stub at least 0.72 um long (M2 area)
-        t0_g = YG - 0.145 - STUB
-        lo = t0_g - (ntr.get((r, "g"), 1) - 1) * PITCH - EDGE
-        hi = t0_sd + (ntr.get((r, "sd"), 1) - 1) * PITCH + EDGE
-        if not mir:
-            y0 = y - lo
-            y += hi - lo
-        else:
-            y0 = y + hi
-            y += hi - lo
-        yorig.append(y0)
-        geo_rows.append((t0_sd, t0_g, mir, lo, hi))
-    H = round(y / 0.005) * 0.005
-
-    def Y(r, yl):
-        return yorig[r] - yl if geo_rows[r][2] else yorig[r] + yl
-
-    def track_y(ch, n):
-        r, k = ch
-        i = tracks[(ch, n)][0]
-        t0_sd, t0_g = geo_rows[r][:2]
-        drop = NEAR_DROP if n in near.get(ch, []) else 0.0  # a near track, nearer still
-        return Y(r, t0_sd + i * PITCH - drop) if k == "sd" else Y(r, t0_g - i * PITCH + drop)
-
-    # devices
-    for r, (row, _) in enumerate(placed):
-        mir = geo_rows[r][2]
-        for d, xo in row:
-            t = db.Trans(db.Trans.M0 if mir else db.Trans.R0, db.Vector(g5(xo), g5(yorig[r])))
-            cell.insert(db.CellInstArray(d.cell.cell_index(), t))
-        if any(d.kind in ("pmos", "ntap1") for d, _ in row):
-            ys = [Y(r, -0.31), Y(r, max(d.top for d, _ in row) + 0.31)]
-            box(cell, "NWell", 0.0, min(ys), W, max(ys))
-    # stubs, contacts and vias
-    for r, x, yl in lpads:
-        box(cell, "Metal1", x - 0.125, Y(r, yl - 0.185), x + 0.125, Y(r, yl + 0.185))
-    for (r, k, x, yl, _, n, p, d, xo) in terms:
-        ty = track_y((r, k), n)
-        if k == "sd":
-            box(cell, "Metal1", x - 0.125, Y(r, yl - 0.185), x + 0.125, Y(r, yl + 0.185))  # M1.d area
-            box(cell, "Via1", x - 0.095, Y(r, yl - 0.095), x + 0.095, Y(r, yl + 0.095))
-            end = ty + (0.145 if not geo_rows[r][2] else -0.145)
-            # a stub under 0.72 um (a near track's) is widened to M2.d's 0.144 um2
-            ln = abs(end - Y(r, yl - 0.145))
-            hw = 0.1 if ln > 0.72 - 1e-6 else math.ceil(0.072 / ln / 0.005 - 1e-6) * 0.005
-            box(cell, "Metal2", x - hw, Y(r, yl - 0.145), x + hw, end)
-        else:
-            hw = max(0.15, (p[2] - p[0]) / 2)
-            box(cell, "GatPoly", p[0] + xo, Y(r, YG), p[2] + xo, Y(r, p[1]))
-            box(cell, "GatPoly", x - hw, Y(r, YG - 0.15), x + hw, Y(r, YG + 0.15))
-            box(cell, "Cont", x - 0.08, Y(r, YG - 0.08), x + 0.08, Y(r, YG + 0.08))
-            box(cell, "Metal1", x - 0.155, Y(r, YG - 0.155), x + 0.155, Y(r, YG + 0.155))
-            box(cell, "Via1", x - 0.095, Y(r, YG - 0.095), x + 0.095, Y(r, YG + 0.095))
-            end = ty + (-0.145 if not geo_rows[r][2] else 0.145)
-            box(cell, "Metal2", x - 0.1, Y(r, YG + 0.145), x + 0.1, end)
-        box(cell, "Via2", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
-    # tracks
-    geo = {"W": W, "H": H, "tracks": {}, "cols": cols, "tops": dict(enumerate(sd_tops)),
-           "ntr": ntr}
-    for (ch, n), (i, (a, b)) in tracks.items():
-        ty = track_y(ch, n)
-        box(cell, "Metal3", a, ty - 0.1, b, ty + 0.1)
-        geo["tracks"].setdefault(n, []).append((a, b, ty))
-    # Metal5 lines, then Metal4 columns
-    for n in m5:  # over the net's own first track: the shortest Metal4 column
-        y5 = geo["tracks"][n][0][2] if n in geo["tracks"] else round(H / 2 / 0.005) * 0.005
-        box(cell, "Metal5", 0.0, y5 - 0.1, W, y5 + 0.1)
-        box(cell, "Via4", cols[n] - 0.095, y5 - 0.095, cols[n] + 0.095, y5 + 0.095)
-        geo.setdefault("m5", {})[n] = y5
-    for n, x in cols.items():
-        ys = [t[2] for t in geo["tracks"].get(n, [])]
-        for ty in ys:
-            box(cell, "Via3", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
-        ys += [y5] if n in m5 else []
-        if n in cols_fixed:
-            box(cell, "Metal4", x - 0.1, 0.0, x + 0.1, H)
-        else:
-            lo, hi = min(ys) - 0.145, max(ys) + 0.145
-            if hi - lo < 0.38:  # a via stack alone: a square pad (M4.d area), shorter beside
-                c = (lo + hi) / 2  # its neighbour than a 0.8 um stub
-                box(cell, "Metal4", x - 0.19, c - 0.19, x + 0.19, c + 0.19)
-                continue
-            if hi - lo < 0.8:  # Metal4 minimum area
-                lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
-            box(cell, "Metal4", x - 0.1, lo, x + 0.1, hi)
-    return cell, geo
-
-
 def N(name, d, s, g, w, l, ng=1, share=False):
     return Dev(name, "nmos", [d, s, g], w, l, ng, share)
 
@@ -386,29 +158,186 @@ def P(name, d, s, g, w, l, ng=1, share=False):
 
 
 # ---------------------------------------------------------------- camcell (spice/camcell.sp)
-# two nmos rows keep the cell, and so the matchline, short. The compare stacks are one diffusion,
-# VSS n1 ML n2 VSS: n1 and n2 need no wire and ML is a single drain shared by XMC1 and XMC3. The
-# latch pull-downs share their VDD strip, the pull-ups their VSS one.
-cam_c = [
-    N("XMC2", "VSS", "n1", "SL", 0.60, 0.13), N("XMC1", "n1", "ML", "qb", 0.60, 0.13, share=True),
-    N("XMC3", "ML", "n2", "q", 0.60, 0.13, share=True), N("XMC4", "n2", "VSS", "SLB", 0.60, 0.13, share=True),
-    Dev("TAPN", "ptap1", ["VSS"]),
-]
-cam_n = [
-    N("XMA1", "BL", "q", "WL", 0.20, 0.13), N("XMN1", "q", "VSS", "qb", 0.36, 0.13),
-    N("XMN2", "VSS", "qb", "q", 0.36, 0.13, share=True), N("XMA2", "qb", "BLB", "WL", 0.20, 0.13),
-]
-cam_p = [P("XMP1", "q", "VDD", "qb", 0.15, 0.13), P("XMP2", "VDD", "qb", "q", 0.15, 0.13, share=True),
-         Dev("TAPP", "ntap1", ["VDD"])]
+# Drawn by placement with local wiring (draw_cam), for a row pitch of mlsa's height and the least
+# width that the widest row allows. Cell coordinates in um, x from the cell's west edge, y from
+# its south edge; everything is mirror-symmetric about x = CAM_W / 2 except the weak compare rows.
+# Rows, south to north: the VDD rail with the well tie, the pull-ups (pmos row), the cross-coupling,
+# the nmos latch row (BL | WL | q | qb | VSS | q | qb | WL | BLB, access and pull-downs on one
+# diffusion), the word line, the VSS rail with the substrate tie, and the compare row
+# (VSS | SL | n1 | qb | ML | q | n2 | SLB | VSS: n1 and n2 need no contact and ML is one drain for
+# both stacks). The gates of q and qb are two straight poly lines from the pull-ups through the
+# pull-downs to the compare devices, so q and qb carry no metal beyond the cross-coupling. Ports:
+# BL and BLB full-height Metal2 columns over the latch's ends; SL (Metal4) and SLB (Metal5)
+# full-height columns, each between a bit line and q's (qb's) Metal2, clear of both in plan; WL,
+# VDD and VSS full-width Metal1 lines; the matchline a full-width Metal3 line over the compare row.
+# SL and SLB on two layers keep each search line 2.67 um from the next on its layer (extracted
+# wire a row, fF, SL/SLB: both on Metal4, 1.72/1.72 with SL 0.525 um from the west edge, 1.65 at
+# 0.65; both on Metal5, 1.71 at 0.65; split, 1.33/1.29 at 0.65; 0.525 kept, clear of q's Metal2).
+CAM_W = 2.67    # the nmos latch row, 2.46 um (dogbones of the 0.20 um access devices at both
+#                 ends, contacted pitch 0.51 between), plus 0.21 between cells (Act.b)
+CAM_H = 11.16   # the row pitch: mlsa's frame (draw_mlsa; 10.84 um drawn), which stacks legally
+Y_VDD = 0.74    # VDD rail (Metal1, 0.30 wide), in line with mlsa's VDD rail
+Y_P = 1.33      # pull-up row: its pSD 0.30 beyond the gates (pSD.i), 0.065 from the well tie (pSD.d1)
+Y_Q = 1.76      # q's cross-coupling line (Metal1), 0.13 um poly pad clearance to the pmos row
+Y_QB = 2.18     # qb's, 0.21 above q's (M1.b)
+Y_N = 2.62      # nmos latch row, its pads 0.19 above qb's line
+Y_WL = 3.07     # word line (Metal1, 0.21 wide), 0.20 above the latch row's pads
+Y_VSS = 3.55    # VSS rail (Metal1, 0.30 wide), 0.225 above the word line (M1.e for a 0.30 line)
+Y_C = 4.30      # compare row: its gates 0.32 from the substrate tie's pSD (pSD.j 0.30); the
+#                 matchline's Metal3 line at this height, straight over its drain
+Y_SG = 5.00     # SL and SLB gate contacts, 0.18 from the ends of q's and qb's poly (Gat.b)
+# camcell_weak (compare devices w=0.20u l=0.26u): one compare row would need 2.58 um of active
+# (dogbones at its three contacts) where camcell's has 2.46, so its two stacks take two rows:
+# VSS | SL | n1 | qb | ML at Y_C and VSS | SLB | n2 | q | ML mirrored at Y_C2, q's poly passing
+# the first row's east end. Outline, rails, columns and the matchline's line are camcell's.
+Y_C2 = 5.40     # the weak cell's second compare row
+Y_SGW = 6.00    # its SLB gate contact, its pad 0.18 (diagonal) from q's gate
 
 
-# camcell's device rows start this far from its sides: the widest row's actives are 2 x 0.2 +
-# 0.1 um apart across abutting cells (Act.b 0.21), and the narrower rows (the taps) are centred,
-# so a tap stays 0.77 um from the next cell's device (TAPGAP 0.45)
-CAM_MARGIN = 0.2
-# the compare row moved east by this much from the centre: SL's gate track (to its column west of
-# the middle) and SLB's (east of it) then keep 0.25 um apart and share one track
-CAM_C_SHIFT = 0.25
+def draw_cam(name, weak=False):
+    """camcell (or camcell_weak) as the block comment above says; returns the cell and its
+    geometry: width, height, column x of each crossing port, rail and line heights."""
+    c = ly.create_cell(name)
+    W, H = CAM_W, CAM_H
+
+    def b(layer, x1, y1, x2, y2, mirror=False):
+        box(c, layer, x1, y1, x2, y2)
+        if mirror:
+            box(c, layer, W - x2, y1, W - x1, y2)
+
+    def cnt(x, y, mirror=False):
+        b("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08, mirror)
+
+    def via(k, x, y, mirror=False):
+        b("Via%d" % k, x - 0.095, y - 0.095, x + 0.095, y + 0.095, mirror)
+
+    # wells and implants: NWell full width (merges with the neighbours'), pSD over the pull-ups
+    # and round the substrate tie (0.66 x 0.46: pSD.k area 0.25)
+    b("NWell", 0.0, 0.20, W, 1.95)
+    b("pSD", 0.435, Y_P - 0.375, W - 0.435, Y_P + 0.375)
+    # rails and lines: Metal1, full width
+    b("Metal1", 0.0, Y_VDD - 0.15, W, Y_VDD + 0.15)
+    b("Metal1", 0.0, Y_WL - 0.105, W, Y_WL + 0.105)
+    b("Metal1", 0.0, Y_VSS - 0.15, W, Y_VSS + 0.15)
+    # well tie under the VDD rail, substrate tie under the VSS rail (0.6 x 0.4 active)
+    b("Activ", 1.035, Y_VDD - 0.15, 1.635, Y_VDD + 0.15)
+    cnt(W / 2, Y_VDD)
+    b("Activ", 0.225, Y_VSS - 0.2, 0.825, Y_VSS + 0.2)
+    b("pSD", 0.195, Y_VSS - 0.23, 0.855, Y_VSS + 0.23)
+    cnt(0.525, Y_VSS)
+    # pull-ups XMP1 (q | qb) and XMP2 (qb | q), w=0.15u: a 0.15 um channel between 0.30 um
+    # contact squares (dogbones, the kit PCell's shape), sharing the VDD square
+    for x in (0.615, 1.185, 1.755):
+        b("Activ", x, Y_P - 0.15, x + 0.30, Y_P + 0.15)
+        cnt(x + 0.15, Y_P)
+    b("Activ", 0.615, Y_P - 0.075, 2.055, Y_P + 0.075)
+    b("Metal1", 1.255, Y_VDD, 1.415, Y_P + 0.13)              # VDD square to the rail
+    # the gates of qb (x 1.05 at the pull-ups, 1.08 above) and q (1.62, 1.59), one poly line each
+    # up to the compare devices; each steps 0.03 um inside its cross-coupling pad
+    top = Y_C + 0.38 if not weak else Y_C + 0.28
+    b("GatPoly", 0.985, Y_P - 0.255, 1.115, Y_QB)
+    b("GatPoly", 1.015, Y_QB, 1.145, top)
+    b("GatPoly", 1.555, Y_P - 0.255, 1.685, Y_Q)
+    b("GatPoly", 1.525, Y_Q, 1.655, top if not weak else 3.60)
+    # cross-coupling: q's drains (pmos and nmos) on one Metal2 line, which drops at Y_Q onto a
+    # Metal1 line to a contact on q's gate (x 1.62); qb's mirrored at Y_QB onto qb's gate (1.08)
+    b("Metal2", 0.665, Y_P - 0.145, 0.925, Y_N + 0.145, mirror=True)
+    for x, y in ((0.765, Y_P), (0.795, Y_Q), (0.825, Y_N)):
+        via(1, x, y)
+        via(1, W - x, {Y_Q: Y_QB}.get(y, y))
+    b("Metal1", 0.62, Y_VDD + 0.33, 0.87, Y_P + 0.145, mirror=True)    # M1.d area
+    b("GatPoly", 1.47, Y_Q - 0.15, 1.77, Y_Q + 0.15)
+    cnt(1.62, Y_Q)
+    b("Metal1", 0.65, Y_Q - 0.105, 1.75, Y_Q + 0.105)   # a 0.05 endcap at Via1 (V1.c1)
+    b("GatPoly", 0.93, Y_QB - 0.15, 1.23, Y_QB + 0.15)
+    cnt(1.08, Y_QB)
+    b("Metal1", 0.95, Y_QB - 0.105, 2.02, Y_QB + 0.105)
+    # nmos latch row: access XMA1 (BL | WL | q, w=0.20u in dogbones), pull-downs XMN1 (q | qb |
+    # VSS) and XMN2 (VSS | q | qb) on 0.36 um, access XMA2 (qb | WL | BLB)
+    b("Activ", 0.105, Y_N - 0.15, 0.405, Y_N + 0.15, mirror=True)
+    b("Activ", 0.405, Y_N - 0.10, 0.675, Y_N + 0.10, mirror=True)
+    b("Activ", 0.675, Y_N - 0.18, W - 0.675, Y_N + 0.18)
+    for x in (0.255, 0.825, W / 2):
+        cnt(x, Y_N, mirror=x < 1.0)
+        via(1, x, Y_N, mirror=x < 1.0)
+        b("Metal1", x - 0.15, Y_N - 0.15, x + 0.15, Y_N + 0.16, mirror=x < 1.0)  # M1.d area
+    # word-line gates: poly up to a contact on the word line, clear of the latch row (Cnt.e)
+    b("GatPoly", 0.475, Y_N - 0.28, 0.605, Y_WL, mirror=True)
+    b("GatPoly", 0.39, Y_WL - 0.15, 0.69, Y_WL + 0.15, mirror=True)
+    cnt(0.54, Y_WL, mirror=True)
+    # bit lines: Metal2 columns over the access devices' outer squares
+    b("Metal2", 0.155, 0.0, 0.355, H, mirror=True)
+    # the pull-downs' VSS square up to the VSS rail on Metal2, under the word line
+    b("Metal2", W / 2 - 0.1, Y_N - 0.145, W / 2 + 0.1, Y_VSS + 0.145)
+    via(1, W / 2, Y_VSS)
+    # search lines: SL on Metal4, SLB on Metal5, each midway between a bit line and q's (qb's) Metal2
+    x_sl = 0.525
+    b("Metal4", x_sl - 0.1, 0.0, x_sl + 0.1, H)
+    b("Metal5", W - x_sl - 0.1, 0.0, W - x_sl + 0.1, H)
+    if not weak:
+        # compare row, w=0.40u: VSS | SL | n1 | qb | ML | q | n2 | SLB | VSS on one diffusion
+        b("Activ", 0.365, Y_C - 0.20, W - 0.365, Y_C + 0.20)
+        cnt(0.515, Y_C, mirror=True)
+        b("Metal1", 0.435, Y_VSS, 0.595, Y_C + 0.13, mirror=True)    # to the VSS rail
+        x_ml = W / 2
+        # SL's gate (x 0.77) up to its contact, 0.18 um (diagonal) from qb's poly end
+        b("GatPoly", 0.705, Y_C - 0.38, 0.835, Y_SG + 0.15, mirror=True)
+        b("GatPoly", 0.62, Y_SG - 0.15, 0.92, Y_SG + 0.15, mirror=True)
+        sg = [(0.77, 0.77, Y_SG)]  # (contact x, Via1..2 x, y) west; SLB's mirrored
+    else:
+        # C1 at Y_C: VSS | SL | n1 | qb | ML, w=0.20u l=0.26u, dogbones at the contacts
+        b("Activ", 0.105, Y_C - 0.15, 0.405, Y_C + 0.15)
+        b("Activ", 0.405, Y_C - 0.10, 1.245, Y_C + 0.10)
+        b("Activ", 1.245, Y_C - 0.15, 1.545, Y_C + 0.15)
+        b("GatPoly", 0.475, Y_C - 0.28, 0.735, Y_SG + 0.15)            # SL, to its contact
+        b("GatPoly", 0.455, Y_SG - 0.15, 0.755, Y_SG + 0.15)
+        b("GatPoly", 0.915, Y_C - 0.28, 1.175, Y_C + 0.28)             # qb
+        cnt(0.255, Y_C)
+        b("Metal1", 0.175, Y_VSS, 0.335, Y_C + 0.13)                   # to the VSS rail
+        x_ml = 1.395
+        # q's poly steps east at the VSS rail to pass C1's ML square (Gat.d 0.07)
+        b("GatPoly", 1.525, 3.47, 1.745, 3.60)
+        b("GatPoly", 1.615, 3.47, 1.745, Y_C2 - 0.28)
+        # C2 at Y_C2: ML | q | n2 | SLB | VSS
+        b("Activ", 1.115, Y_C2 - 0.15, 1.415, Y_C2 + 0.15)
+        b("Activ", 1.415, Y_C2 - 0.10, 2.255, Y_C2 + 0.10)
+        b("Activ", 2.255, Y_C2 - 0.15, 2.555, Y_C2 + 0.15)
+        b("GatPoly", 1.485, Y_C2 - 0.28, 1.745, Y_C2 + 0.28)           # q
+        b("GatPoly", 1.925, Y_C2 - 0.28, 2.185, Y_SGW + 0.15)          # SLB, to its contact
+        b("GatPoly", 1.905, Y_SGW - 0.15, 2.205, Y_SGW + 0.15)
+        cnt(1.265, Y_C2)
+        cnt(2.405, Y_C2)
+        b("Metal1", 2.325, Y_VSS, 2.485, Y_C2 + 0.13)                  # to the VSS rail
+        b("Metal1", 1.29, Y_C - 0.145, 1.50, Y_C2 + 0.13)              # C2's ML square to C1's
+        b("Metal1", 1.185, Y_C2 - 0.13, 1.50, Y_C2 + 0.13)
+        # the contacts' Via1 0.095 um inward, so that their Metal2 keeps 0.21 from the bit lines
+        sg = [(0.605, 0.70, Y_SG), (2.055, 1.95, Y_SGW)]
+    # matchline: Via1 and Via2 on its drain contact, the full-width Metal3 line over it
+    cnt(x_ml, Y_C)
+    b("Metal1", x_ml - 0.15, Y_C - 0.17, x_ml + 0.15, Y_C + 0.17)
+    via(1, x_ml, Y_C)
+    via(2, x_ml, Y_C)
+    b("Metal2", x_ml - 0.19, Y_C - 0.19, x_ml + 0.19, Y_C + 0.19)   # M2.d area
+    b("Metal3", 0.0, Y_C - 0.1, W, Y_C + 0.1)
+    # search-line gates: contact, Via1 and Via2 over it (or just inward), a Metal3 piece to
+    # Via3 on SL's column, or Via3, a Metal4 square and Via4 on SLB's
+    for i, (xc, xv, y) in enumerate(sg if weak else sg + [(W - 0.77, W - 0.77, Y_SG)]):
+        mir = i == 1  # SLB: columns and pieces mirrored, east of the cell's middle
+        xs = W - x_sl if mir else x_sl
+        cnt(xc, y)
+        b("Metal1", min(xc, xv) - 0.15, y - 0.17, max(xc, xv) + 0.15, y + 0.17)
+        via(1, xv, y)
+        via(2, xv, y)
+        b("Metal2", xv - 0.1, y - 0.36, xv + 0.1, y + 0.36)
+        b("Metal3", min(xs, xv) - 0.1, y - 0.2, max(xs, xv) + 0.1, y + 0.2)
+        via(3, xs, y)
+        if mir:
+            via(4, xs, y)
+            b("Metal4", xs - 0.19, y - 0.19, xs + 0.19, y + 0.19)
+    geo = {"W": W, "H": H, "cols": {"BL": 0.255, "BLB": W - 0.255, "SL": x_sl, "SLB": W - x_sl},
+           "layer": {"BL": "Metal2", "BLB": "Metal2", "SL": "Metal4", "SLB": "Metal5"},
+           "rails": {"VDD": Y_VDD, "VSS": Y_VSS}, "WL": Y_WL, "ML": Y_C}
+    return c, geo
 
 
 # ---------------------------------------------------------------- mlsa (spice/mlsa.sp)
@@ -956,46 +885,10 @@ def draw_mlsa_at(H_max, y5, spread):
 
 def cells():
     """Draws camcell, camcell_weak and mlsa once; returns them with their geometry."""
-    # camcell: width from its widest row; ports BL left, SL and SLB near the middle, BLB right
-    W = round((CAM_MARGIN * 2 + max(place(r)[1] for r in (cam_c, cam_n, cam_p)) + 0.1) / 0.005) * 0.005
-    g0 = max(CAM_MARGIN / 2 + 0.105, 0.25)
-    # ten Metal4 places, so that a free one parts the matchline's column from SL's (nine put
-    # them side by side: 0.23 fF of SL on ML a cell, twice as much); the last 0.25 um from the
-    # side, as the first, for the Via3 endcaps (V3.c1) of tracks clipped 0.105 um inside
-    W = max(W, round(g0 + 9 * PITCH + 0.25, 3))
-    grid = [round(g0 + k * PITCH, 3) for k in range(int((W - 0.2 - g0) / PITCH) + 1)]  # draw_block's
-    # the storage nodes' columns beside the bit lines, VSS between the search lines, the matchline's
-    # via stack between q and a free track: SL and SLB run beside quiet lines, not beside q, qb or
-    # ML. The stack's 0.38 um square Metal4 pad sits 0.39 um from q's column and 0.29 from SL's
-    # (0.26 off the grid), which gave the least matchline (measured, fF for 16 cells and mlsa,
-    # NEAR_DROP 0.45: 19.16 at 0.21 from q, 18.74 at 0.30, 18.60 at 0.34, 18.54 at 0.39, 18.58
-    # at 0.44; NEAR_DROP 0.80: 17.73 at 0.33, 17.65 at 0.39, 17.71 at 0.45; q's share falls, SL's
-    # rises); a 0.8 um stub on the grid, 0.22 from q, gave 0.18 fF on q a cell
-    cols = {"BL": grid[0], "SL": grid[len(grid) // 2 - 1], "SLB": grid[len(grid) // 2 + 1],
-            "BLB": grid[-1]}
-    cols_at = {"q": grid[1], "qb": grid[-2], "VSS": grid[len(grid) // 2], "ML": grid[2] + 0.26}
-    cam, cg = draw_block("camcell", [(cam_c, False), (cam_n, False), (cam_p, True)], width=W,
-                         full={(1, "g"): ["WL"], (0, "sd"): ["VSS"], (1, "sd"): ["VSS"], (2, "sd"): ["VDD"]},
-                         near={(0, "sd"): ["ML"]}, cols_fixed=cols, cols_at=cols_at, m5=["ML"],
-                         margin=CAM_MARGIN, xshift={0: CAM_C_SHIFT})
-    # camcell_weak (spice/camcell_weak.sp): the compare devices w=0.15u l=0.26u, everything else
-    # camcell's, drawn to camcell's width, row heights and channel heights, so that its ports,
-    # rails and matchline lie exactly where camcell's do and the replica row's wiring is the rows'
-    # Its compare row (four l=0.26u gates) is too long for camcell's width with the substrate tap,
-    # so camcell_weak has none: the replica's weak cells are bits 15 and 14, and bit 13's tap is
-    # within 9 um of both (LU.b: 20 um, judged by layout/rules.py).
-    weak_c = [N(d.name, d.nets[0], d.nets[1], d.nets[2], 0.30, 0.26, share=d.share)
-              for d in cam_c if d.kind == "nmos"]
-    wk, wg = draw_block("camcell_weak", [(weak_c, False), (cam_n, False), (cam_p, True)], width=W,
-                        full={(1, "g"): ["WL"], (0, "sd"): ["VSS"], (1, "sd"): ["VSS"], (2, "sd"): ["VDD"]},
-                        near={(0, "sd"): ["ML"]}, cols_fixed=cols, cols_at=cols_at, m5=["ML"],
-                        tops=cg["tops"], ntr_min=cg["ntr"], margin=CAM_MARGIN, xshift={0: CAM_C_SHIFT})
-    for n in ("WL", "VDD", "VSS", "ML"):  # the variant meets its neighbours as camcell does
-        assert sorted(t[2] for t in wg["tracks"][n] if t[0] == 0.0 or n == "ML") == \
-            sorted(t[2] for t in cg["tracks"][n] if t[0] == 0.0 or n == "ML"), n
-    assert (wg["W"], wg["H"], wg["m5"]) == (cg["W"], cg["H"], cg["m5"])
-    assert all(wg["cols"][n] == cg["cols"][n] for n in ("BL", "BLB", "SL", "SLB"))
-    sa, sg = draw_mlsa(cg["H"], cg["m5"]["ML"])
+    cam, cg = draw_cam("camcell")
+    wk, wg = draw_cam("camcell_weak", weak=True)
+    assert wg == cg, "camcell_weak's outline, ports and rails are camcell's"
+    sa, sg = draw_mlsa(CAM_H, cg["ML"])
     label_mlsa(sa, sg)
     return (cam, cg), (wk, wg), (sa, sg)
 
@@ -1036,35 +929,39 @@ def build(name="mlrow", weak=()):
     for b in range(16):
         x = (15 - b) * cg["W"]
         top.insert(db.CellInstArray((wk if b in weak else cam).cell_index(), db.Trans(g5(x), 0)))
-        for p, c in (("BL", "BL"), ("BLB", "BLB"), ("SL", "SL"), ("SLB", "SLB")):
-            label(top, "Metal4", x + cg["cols"][c], cg["H"] / 2, "%s%d" % (p, b))
+        for p in ("BL", "BLB", "SL", "SLB"):
+            label(top, cg["layer"][p], x + cg["cols"][p], cg["H"] / 2, "%s%d" % (p, b))
     # the row pitch is the cell's height: the sense amplifier is no taller, so the column lines
     # (BL, BLB, SL, SLB) run through the cells alone when rows stack into the array
     H = cg["H"]
     assert sg["H"] <= H + 0.001, "mlsa (%.2f um) is taller than camcell (%.2f um)" % (sg["H"], H)
     xrow = 16 * cg["W"]
-    jogs = ["VSS", "VDD"]
-    xsa = xrow + 0.3 + len(jogs) * PITCH + 0.3
+    xj = xrow + 0.45   # VSS's Metal2 jog, 0.5 um from the last bit line (BLB0)
+    xsa = xrow + 0.9   # mlsa, its Metal2 rails 0.35 um from the jog
+    xm = xrow + 0.7    # the matchline's Via3 and Via4, 1.1 um from SLB0 (Metal5)
     ysa = 0.0
     top.insert(db.CellInstArray(sa.cell_index(), db.Trans(g5(xsa), g5(ysa))))
-    for i, n in enumerate(jogs):
-        xj = xrow + 0.3 + 0.105 + i * PITCH
-        yr = [t[2] for t in cg["tracks"][n] if t[0] == 0.0][0]
-        ys = min((t[2] + ysa for t in sg["tracks"][n] if t[0] == 0.0), key=lambda y: abs(y - yr))
-        if abs(ys - yr) < 0.6:  # nearly in line: a Metal3 step 0.3 um clear of the cells' tracks
-            box(top, "Metal3", xrow, yr - 0.1, xrow + 0.6, yr + 0.1)
-            box(top, "Metal3", xrow + 0.4, min(yr, ys) - 0.1, xrow + 0.6, max(yr, ys) + 0.1)
-            box(top, "Metal3", xrow + 0.4, ys - 0.1, xsa, ys + 0.1)
-            continue
-        box(top, "Metal3", xrow, yr - 0.1, xj + 0.145, yr + 0.1)
-        box(top, "Metal3", xj - 0.145, ys - 0.1, xsa, ys + 0.1)
-        for yy in (yr, ys):
-            box(top, "Via3", xj - 0.095, yy - 0.095, xj + 0.095, yy + 0.095)
-        box(top, "Metal4", xj - 0.1, min(yr, ys) - 0.145, xj + 0.1, max(yr, ys) + 0.145)
-    # the matchline: the cells' Metal5 line runs on into the sense amplifier's own (same height)
-    y5 = cg["m5"]["ML"]
+    # VDD: the cells' Metal1 rail runs on into mlsa's, in line with it; one NWell under both
+    yr = cg["rails"]["VDD"]
+    assert abs(sg["tracks"]["VDD"][0][2] - yr) < 0.001
+    box(top, "Metal1", xrow, yr - 0.15, xsa + 0.3, yr + 0.15)
+    box(top, "NWell", xrow, 0.20, xsa + 0.3, 1.95)
+    # VSS: the cells' rail up a Metal2 jog to mlsa's (its rails are Metal1..3)
+    yr, ys = cg["rails"]["VSS"], sg["tracks"]["VSS"][0][2]
+    box(top, "Metal1", xrow, yr - 0.15, xj + 0.15, yr + 0.15)
+    box(top, "Metal1", xj - 0.15, ys - 0.15, xsa + 0.3, ys + 0.15)
+    for yy in (yr, ys):
+        box(top, "Via1", xj - 0.095, yy - 0.095, xj + 0.095, yy + 0.095)
+    box(top, "Metal2", xj - 0.1, min(yr, ys) - 0.145, xj + 0.1, max(yr, ys) + 0.145)
+    # the matchline: the cells' Metal3 line up Via3 and Via4 to a Metal5 line into the sense
+    # amplifier's own (same height)
+    y5 = cg["ML"]
     assert abs(sg["m5"]["ML"] - y5) < 0.001
-    box(top, "Metal5", xrow - 0.5, y5 - 0.1, xsa + 0.5, y5 + 0.1)
+    box(top, "Metal3", xrow - 0.5, y5 - 0.1, xm + 0.19, y5 + 0.1)
+    box(top, "Metal4", xm - 0.19, y5 - 0.19, xm + 0.19, y5 + 0.19)
+    for v in ("Via3", "Via4"):
+        box(top, v, xm - 0.095, y5 - 0.095, xm + 0.095, y5 + 0.095)
+    box(top, "Metal5", xm - 0.19, y5 - 0.1, xsa + 0.5, y5 + 0.1)
     # the supply straps east of the sense amplifier; its rails (full-width Metal3) run on to them
     xs = {"VSS": xsa + sg["W"] + STRAP_GAP}
     xs["VDD"] = xs["VSS"] + STRAP_W + STRAP_GAP
@@ -1081,20 +978,17 @@ def build(name="mlrow", weak=()):
                 box(top, "Via3", xv - 0.095, ysa + yt - 0.095, xv + 0.095, ysa + yt + 0.095)
     # the word line's port on bit 15's track (the west edge, where the word-line driver is); the
     # sense amplifier's ports on its tracks, run on to the row's east edge
-    yt = [t[2] for t in cg["tracks"]["WL"] if t[0] == 0.0][0]
-    label(top, "Metal3", 0.3, yt, "WL")
+    label(top, "Metal1", 0.3, cg["WL"], "WL")
     for n in ("PRE_B", "STROBE", "VREF", "MATCH"):
         a, b, yt = [t for t in sg["tracks"][n] if t[1] > sg["W"] - 0.001][0]
         box(top, "Metal3", xsa + sg["W"], ysa + yt - 0.1, xe, ysa + yt + 0.1)
         label(top, "Metal3", xe - 0.15, ysa + yt, n)
-    global CAM_W, CAM_H
-    CAM_W, CAM_H = cg["W"], cg["H"]
     return top
 
 
 def png(path, view):
-    """The picture for the docs: the sense-amplifier end of the row (bits 1 and 0 and mlsa), which
-    shows every kind of structure; the other 14 cells repeat bit 1."""
+    """The picture for the docs: the sense-amplifier end of the row (bits 2 to 0 and the west end
+    of mlsa, where the matchline and the rails meet it); the other 13 cells repeat bit 2."""
     import klayout.lay as lay
     lv = lay.LayoutView()
     lv.set_config("background-color", "#ffffff")
@@ -1104,7 +998,7 @@ def png(path, view):
     lv.max_hier()
     cap = lay.Annotation()  # the caption names the run that made the picture
     cap.p1 = cap.p2 = db.DPoint(view.left + 0.3, view.top - 0.6)
-    cap.fmt = ("mlrow layout, bits 1 and 0 and mlsa (drawn, not extracted): "
+    cap.fmt = ("mlrow layout, bits 2 to 0 and the west end of mlsa (drawn, not extracted): "
                "layout/mlrow.py via make -f layout/mlrow.mk mlrow-png")
     cap.style = lay.Annotation.StyleLine
     cap.outline = lay.Annotation.OutlineDiag
@@ -1123,7 +1017,6 @@ if __name__ == "__main__":
     CELLS = cells()
     if name == "mlsa":  # the sense amplifier alone: the very cell that the rows place
         top = CELLS[2][0]
-        CAM_W, CAM_H = CELLS[0][1]["W"], CELLS[0][1]["H"]
     else:
         top = build(name, weak=(15, 14) if name == "mlrep" else ())
     opt = db.SaveLayoutOptions()
@@ -1132,4 +1025,4 @@ if __name__ == "__main__":
     bb = top.dbbox()
     print("%s: %.2f x %.2f um, camcell %.2f x %.2f um" % (name, bb.width(), bb.height(), CAM_W, CAM_H))
     if len(sys.argv) > 2:
-        png(sys.argv[2], db.DBox(14 * CAM_W - 0.5, bb.bottom - 0.5, bb.right + 3.0, bb.top + 0.5))
+        png(sys.argv[2], db.DBox(13 * CAM_W - 0.3, bb.bottom - 0.3, 16 * CAM_W + 8.0, bb.top + 0.9))

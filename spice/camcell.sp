@@ -8,9 +8,9 @@ XMN2 qb q VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 $ 1.8x access: read stabilit
 XMA1 BL WL q VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 $ 1.33x pull-up: write at sf
 XMA2 BLB WL qb VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 $ 1.33x pull-up: write at sf
 * COMPARE STACK SL AND NOT D
-XMC1 ML qb n1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ data next to ML: 2x of 0.3 um against the drawn ML (19.7 fF wire)
-XMC2 n1 SL VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ search line at VSS: as XMC1
+XMC1 ML qb n1 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 $ data next to ML: 0.60u gave 489 mV of ML difference at slow (150 needed); 0.40u less SL gate and ML diffusion
+XMC2 n1 SL VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 $ search line at VSS: as XMC1
 * COMPARE STACK SLB AND D
-XMC3 ML q n2 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ data next to ML: 2x of 0.3 um against the drawn ML (19.7 fF wire)
-XMC4 n2 SLB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ search line at VSS: as XMC3
+XMC3 ML q n2 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 $ data next to ML: as XMC1
+XMC4 n2 SLB VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 $ search line at VSS: as XMC1
 .ends

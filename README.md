@@ -54,14 +54,18 @@ Every figure in the table comes from the CI run of 2026-12-26 on a clean clone o
 | delay-line step ratio, max/min | <= 1.5 | 1.24 (typical), 1.30 (slow), 1.28 (fast), 1.34 (sf), 1.20 (fs) | `dline`, schematic |
 | delay-line code 15 | <= 1.4 ns | 1.14 (typical), 1.23 (slow), 1.19 (fast), 1.10 (sf), 1.26 (fs) | `dline`, schematic |
 | whole pattern at 300 MHz (stretch) | 0 errors | 0 at typical, code 10, clock to match 1.86 ns, 2.38 mW | `array300`, extracted rows |
-| drawn rows mlrow and mlrep and mlsa alone: kit DRC, LVS | 0 errors, match | 0 errors, match; rows 103.89 x 11.93 um (1238.9 um2), mlsa 28.47 x 10.84 um (308.6 um2) | `signoff/mlrow.toml`, drawn |
-| LU.b and the space beside wide lines (own measure) | 0 | 0 on both rows and mlsa (TopMetal2 not drawn, so its rule is not judged) | `make rules`, drawn |
+| drawn rows mlrow and mlrep and mlsa alone: kit DRC, LVS | 0 errors, match | 0 errors, match; rows 77.59 x 11.16 um (865.9 um2), camcell 2.67 x 11.16 um (29.8 um2), mlsa 28.47 x 10.84 um drawn in an 11.16 um pitch (308.6 um2); `signoff run signoff/mlrow.toml --only drc,lvs,pex` on the redrawn cell, not the CI run | `signoff/mlrow.toml`, drawn |
+| LU.b and the space beside wide lines (own measure) | 0 | 0 on both rows and mlsa (TopMetal2 not drawn, so its rule is not judged); `make rules` on the redrawn cell | `make rules`, drawn |
 | model against transistors, search delay | <= 15 % | not built yet | `model` |
 
-Extracted wiring of the drawn row (signoff's Magic extraction, fF): matchline 21.2, the sense
-amplifier's on/op 6.6/6.8, x1/x2 4.2/4.0, g1/g2 5.0/4.9; BL 5.3, BLB 5.5, SL 3.35 a row; WL
-21.5. The sense amplifier's inputs pass through transmission gates (pmos on STROBE, nmos on its
-inverse), with half switches on both sides; its wiring is mirror-symmetric about the input pair,
+The cell was then redrawn by placement (camcell 2.67 x 11.16 um against 4.28 x 11.93, compare
+stacks 0.40 um wide against 0.60): the bench rows above are of the old drawing until the next
+CI run. Extracted wiring of the redrawn row (signoff's Magic extraction, `signoff run
+signoff/mlrow.toml --only drc,lvs,pex`, fF; an inner column): matchline 14.8 (old 21.2), BL
+2.76 (5.3), BLB 2.75 (5.5), SL 1.37 on Metal4 (3.35), SLB 1.33 on Metal5 (3.38) a row; WL 18.1
+(21.5); the sense amplifier's on/op 6.6/6.8, x1/x2 4.2/4.0, g1/g2 5.0/4.9, as before. The
+sense amplifier's inputs pass through transmission gates (pmos on STROBE, nmos on its inverse),
+with half switches on both sides; its wiring is mirror-symmetric about the input pair,
 with on and op crossing over on the axis, so that the strobe's own nodes couple equally into
 both latch outputs (the first drawing read the matchline 46 mV high; see
 `doc/design-failures.md`).
@@ -71,7 +75,7 @@ buffer, and reads a falling match output at 30 % and a rising one at 70 % of the
 its delay figure is slightly pessimistic. `doc/calibration.png` and `doc/search.png` are drawn
 from the typical array run of an earlier CI run (commit f481267), on the schematic rows with
 the old delay line; they are not redrawn yet. `doc/mlrow_layout.png` shows the end of the
-drawn row with the sense amplifier.
+drawn row (bits 2 to 0) with the west end of the sense amplifier.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The CI run of 8f36341
 ended SIGNOFF PASS for `signoff/mlrow.toml` and SIGNOFF OPEN for `signoff/ottmatchline.toml`

@@ -457,3 +457,28 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   1.32 V with VREF 0.76 V that swing is 0.56 V, and slow hot transistors stretch each step.
 - Fix: open (`corner_crossings`): a shorter step at the high supply, or the range's top checked
   against the high phase at that crossing.
+
+## The redrawn cell: a row pitch above the aim, the weak compare row, search lines side by side
+
+- Failed: the cell could not be 10.84 um tall (the brief's 2.7 x 10.84 um): 10.84 um is mlsa's
+  drawn extent, but mlsa is drawn in an 11.16 um frame (draw_mlsa: 0.2 um margins), and stacked
+  at 10.84 its substrate tie would lie 0.03 um from the next row's NWell (NW.f: 0.24). Cause:
+  the frame keeps stacked rows legal. Fix: the row pitch is mlsa's frame, 11.16 um; camcell
+  2.67 x 11.16 um (29.8 um2), under the 30 um2 aim, with the cell's upper half empty but for
+  the columns (its width is the nmos latch row's, 2.46 um of active, plus 0.21 between cells).
+- Failed: camcell_weak's compare devices (w=0.20u l=0.26u) in camcell's one compare row need
+  2.58 um of active (dogbones at three contacts), 0.12 um more than the row allows. Fix: its two
+  stacks in two rows (VSS SL n1 qb ML at camcell's height, VSS SLB n2 q ML above), q's poly
+  passing the first row's east end; outline, columns, rails and the matchline's line as
+  camcell's (the script asserts it). The replica's weak cells now carry two matchline drains
+  each where camcell has one.
+- Failed: with SL and SLB both on Metal4 the extracted wire was 1.72 fF a row (aim 1.5): 0.45
+  fF to the cell's own SLB and 0.69 to the next cell's, 1.1 to 1.6 um away with nothing between.
+  Spaced evenly, 1.65; both on Metal5 (matchline on Metal4), 1.71. Fix: SL on Metal4, SLB on
+  Metal5 and the matchline on Metal3: 1.37 and 1.33 fF (signoff/mlrow.toml --only pex, inner
+  column), the nearest same-layer search line now 2.67 um away.
+- Failed: the first drawing's kit DRC: Metal1 pads of 0.061 um2 (M1.d 0.09), Via1 without a
+  0.05 um endcap at the ends of the cross-coupling lines (V1.c1), 0.10 um across the 0.03 um
+  step of q's poly outside its pad (Gat.a), and the weak cell's SLB gate pad 0.16 um from q's
+  gate (Gat.b). Fix: pads 0.30 x 0.31 um, lines run 0.05 um past their vias, the poly steps
+  inside the cross-coupling pads, the SLB contact 0.15 um higher; DRC 0, LVS match.
