@@ -23,23 +23,23 @@ XMP9 mx lat mf1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum: feedback off wh
 XMN9 mx LAT_B mf0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: feedback off when transparent
 XMN8 mf0 mb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: keeper only
 * SL GATE, EVAL_S NEXT TO OUTPUT
-XMP11 sln EVAL_S VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ quick SL fall when EVAL_S falls
-XMP12 sln kl VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ same as SLB path: R1 symmetry
-XMP13 sln mb VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ same as SLB path: R1 symmetry
-XMN11 sln EVAL_S sa1 VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ 3-stack: late input at output
-XMN12 sa1 kl sa2 VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ 3-stack: settled before EVAL_S
-XMN13 sa2 mb VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ 3-stack: settled before EVAL_S
+XMP11 sln EVAL_S VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ quick fall of the line when EVAL_S falls
+XMP12 sln kl VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ as the EVAL_S device: R1 symmetry
+XMP13 sln mb VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ as the EVAL_S device: R1 symmetry
+XMN11 sln EVAL_S sa1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 3-stack, late input at output: 2x p for a 1.2 um driver gate
+XMN12 sa1 kl sa2 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 3-stack: settled before EVAL_S
+XMN13 sa2 mb VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 3-stack: settled before EVAL_S
 * SLB GATE, IDENTICAL TO SL GATE
-XMP14 slbn EVAL_S VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ quick SLB fall when EVAL_S falls
-XMP15 slbn kb VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ same as SL path: R1 symmetry
-XMP16 slbn mb VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ same as SL path: R1 symmetry
-XMN14 slbn EVAL_S sb1 VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ 3-stack: late input at output
-XMN15 sb1 kb sb2 VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ 3-stack: settled before EVAL_S
-XMN16 sb2 mb VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ 3-stack: settled before EVAL_S
+XMP14 slbn EVAL_S VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ quick fall of the line when EVAL_S falls
+XMP15 slbn kb VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ as the EVAL_S device: R1 symmetry
+XMP16 slbn mb VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ as the EVAL_S device: R1 symmetry
+XMN14 slbn EVAL_S sb1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 3-stack, late input at output: 2x p for a 1.2 um driver gate
+XMN15 sb1 kb sb2 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 3-stack: settled before EVAL_S
+XMN16 sb2 mb VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 3-stack: settled before EVAL_S
 * SL DRIVER
-XMP17 SL sln VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2 $ 17 gates plus 9 fF: rise under 150 ps slow
-XMN17 SL sln VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ half p: fall as fast as rise
+XMP17 SL sln VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 $ 17 compare gates + 23 fF drawn wire: 360 ps rise at slow (halved: 15 % less energy)
+XMN17 SL sln VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ half p: fall as fast as rise
 * SLB DRIVER, IDENTICAL TO SL DRIVER
-XMP18 SLB slbn VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2 $ 17 gates plus 9 fF: rise under 150 ps slow
-XMN18 SLB slbn VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ half p: fall as fast as rise
+XMP18 SLB slbn VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 $ 17 compare gates + 23 fF drawn wire: 360 ps rise at slow (halved: 15 % less energy)
+XMN18 SLB slbn VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ half p: fall as fast as rise
 .ends

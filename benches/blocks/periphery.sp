@@ -59,12 +59,12 @@ Xr12 wl vdd vdd 0 0 vdd vdd 0 camcell
 Xr13 wl vdd vdd 0 0 vdd vdd 0 camcell
 Xr14 wl vdd vdd 0 0 vdd vdd 0 camcell
 Xr15 wl vdd vdd 0 0 vdd vdd 0 camcell
-* WIRE ESTIMATES: SL BL 9 FF, WL 10 FF
-Xcsl sl 0 cap_cmim w=2.45u l=2.45u
-Xcslb slb 0 cap_cmim w=2.45u l=2.45u
-Xcbl bl 0 cap_cmim w=2.45u l=2.45u
-Xcblb blb 0 cap_cmim w=2.45u l=2.45u
-Xcwl wl 0 cap_cmim w=2.58u l=2.58u
+* DRAWN WIRE, 17 ROWS OF THE EXTRACTED mlrow: SL 1.37 AND BL 2.76 FF A ROW, WL 18.1 FF
+Xcsl sl 0 cap_cmim w=3.92u l=3.92u
+Xcslb slb 0 cap_cmim w=3.92u l=3.92u
+Xcbl bl 0 cap_cmim w=5.59u l=5.59u
+Xcblb blb 0 cap_cmim w=5.59u l=5.59u
+Xcwl wl 0 cap_cmim w=3.47u l=3.47u
 * INITIAL CELL STATES: COLUMN ALL D=0, WORST SL VS SLB LOAD
 .ic v(xc0.q)=0 v(xc0.qb)=1 v(xc1.q)=0 v(xc1.qb)=1 v(xc2.q)=0 v(xc2.qb)=1 v(xc3.q)=0 v(xc3.qb)=1
 + v(xc4.q)=0 v(xc4.qb)=1 v(xc5.q)=0 v(xc5.qb)=1 v(xc6.q)=0 v(xc6.qb)=1 v(xc7.q)=0 v(xc7.qb)=1
