@@ -76,27 +76,20 @@ unit-tests: netlists
 	$(MAKE) --no-print-directory rules-test
 
 # OWN TESTS, SIGN-OFF OF EVERY CONFIGURATION, THEN THE OPEN ITEMS
-# The configurations are signed off side by side, so that no core waits while one of them has
-# fewer runs left than there are cores: all but the last start in the background, each logging to
-# build/signoff-NAME.log (printed when it has ended), and the last prints as it goes.
+# The configurations are signed off one after another, each on all the cores (CORES), so that no
+# more simulations run than there are cores: side by side, 13 runs on 8 cores took 50 to 70 % more
+# CPU time each.
+CORES ?= $(shell nproc)
+
 test: all
-	@status=0; rm -f $(BUILD)/signoff-runs.txt; \
+	@status=0; \
 	tclsh tests/run.tcl || status=1; \
 	$(MAKE) --no-print-directory rules-test || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
-	set -- $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); \
-	while [ $$# -gt 1 ]; do \
-	    name=$$(basename $$1 .toml); \
-	    signoff run $$1 > $(BUILD)/signoff-$$name.log 2>&1 & \
-	    echo "$$! $$name" >> $(BUILD)/signoff-runs.txt; \
-	    shift; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "== signoff run -j $(CORES) $$config"; \
+	    signoff run -j $(CORES) $$config || status=1; \
 	done; \
-	signoff run $$1 || status=1; \
-	touch $(BUILD)/signoff-runs.txt; \
-	while read pid name; do \
-	    wait $$pid || status=1; \
-	    echo "== signoff run signoff/$$name.toml (ran beside the one above)"; cat $(BUILD)/signoff-$$name.log; \
-	done < $(BUILD)/signoff-runs.txt; \
 	$(MAKE) --no-print-directory cpu-times; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

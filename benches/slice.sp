@@ -18,11 +18,12 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 
 .save v(mark) v(VREF) v(xcore.strobe) v(xcore.eval_s) v(xcore.sl15) v(xcore.slb15)
 .save v(xcore.xr0.ml) v(xcore.xr1.ml)
-* reset 44 ns, calibration 19 cycles, 6 operations, the check 2.5 cycles later
+* reset until the edge at 14 ns, calibration 15 cycles (17 allowed: two redone trials), 6 operations,
+* the check 2.5 cycles later
 * Step at most 40 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
 * the sense amplifiers' latches as they fired, and Newton ended in a NaN (doc/design-failures.md,
 * "The delay line's comparator stopped ngspice").
-.tran 20p {44n + 29*period} 0 40p
+.tran 20p {14n + 26*period} 0 40p
 
 .control
 run

@@ -41,11 +41,13 @@ module ctrl (
   assign arst_n = rst_sync[1];
 
   // CALIBRATION STATE
+  // A trial searches A (bit 15 through SL and /D), then B (bit 14 through SLB and D), at one code.
+  // A's result arrives while B executes: launch the next trial then, assuming B passes if A read
+  // mismatch; if B then reads match, drop it and decide again from the failed trial.
   typedef enum logic [3:0] {
     S_WRITE_REP,
     S_TRIAL_A,
     S_TRIAL_B,
-    S_TRIAL_WAIT,
     S_CONFIRM_A,
     S_CONFIRM_B,
     S_CONFIRM_M,
@@ -56,58 +58,67 @@ module ctrl (
   state_t     state;
   logic [3:0] lo, hi;
   logic [3:0] trial_code;
-  logic       trial_a_mismatch;
+  logic       spec;       // the trial before this one was assumed to pass; its B result is due
+  logic [3:0] spec_code;  // that trial's code
+  logic [3:0] spec_hi;    // hi before that trial
   logic [1:0] confirm_ok;
   logic       fail_q;
   logic [3:0] final_code;
 
-  // a trial passes when the replica reads mismatch through both stacks
-  logic       trial_pass;
+  // a trial settles when A's result arrives, and again a cycle later if B's contradicts it
+  logic       settle;
   logic [3:0] next_lo, next_hi, next_mid;
 
-  assign trial_pass = trial_a_mismatch && !rep_match;
-  assign next_lo    = trial_pass ? lo : trial_code + 4'd1;
-  assign next_hi    = trial_pass ? trial_code : hi;
-  assign next_mid   = 4'((5'(next_lo) + 5'(next_hi)) >> 1);
+  always_comb begin
+    settle  = 1'b0;
+    next_lo = lo;
+    next_hi = hi;
+    case (state)
+      S_TRIAL_B: begin
+        settle = 1'b1;
+        if (rep_match) next_lo = trial_code + 4'd1;  // A read match: the trial failed
+        else           next_hi = trial_code;         // assumed: B passes
+      end
+      S_TRIAL_A, S_CONFIRM_A:
+        if (spec && rep_match) begin
+          settle  = 1'b1;
+          next_lo = spec_code + 4'd1;
+          next_hi = spec_hi;
+        end
+      default: ;
+    endcase
+    next_mid = 4'((5'(next_lo) + 5'(next_hi)) >> 1);
+  end
 
   // rep_match sampled here belongs to the search of the previous cycle
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
-      state            <= S_WRITE_REP;
-      lo               <= 4'd0;
-      hi               <= 4'd15;
-      trial_code       <= 4'd7;  // midpoint of 0 and 15
-      trial_a_mismatch <= 1'b0;
-      confirm_ok       <= 2'b00;
-      fail_q           <= 1'b0;
-      final_code       <= 4'd15;
+      state      <= S_WRITE_REP;
+      lo         <= 4'd0;
+      hi         <= 4'd15;
+      trial_code <= 4'd7;  // midpoint of 0 and 15
+      spec       <= 1'b0;
+      spec_code  <= 4'd0;
+      spec_hi    <= 4'd15;
+      confirm_ok <= 2'b00;
+      fail_q     <= 1'b0;
+      final_code <= 4'd15;
     end else begin
       case (state)
         S_WRITE_REP: state <= S_TRIAL_A;
-        S_TRIAL_A: state <= S_TRIAL_B;
+        S_TRIAL_A: begin
+          spec <= 1'b0;
+          if (!settle) state <= S_TRIAL_B;
+        end
         S_TRIAL_B: begin
-          trial_a_mismatch <= !rep_match;
-          state            <= S_TRIAL_WAIT;
+          spec      <= !rep_match;
+          spec_code <= trial_code;
+          spec_hi   <= hi;
         end
-        S_TRIAL_WAIT: begin
-          lo <= next_lo;
-          hi <= next_hi;
-          if (next_lo >= next_hi) begin
-            // earliest passing code found; code 15 leaves no room for the guard step
-            if (next_lo == 4'd15) begin
-              fail_q     <= 1'b1;
-              final_code <= 4'd15;
-              state      <= S_DONE;
-            end else begin
-              final_code <= next_lo + 4'd1;
-              state      <= S_CONFIRM_A;
-            end
-          end else begin
-            trial_code <= next_mid;
-            state      <= S_TRIAL_A;
-          end
+        S_CONFIRM_A: begin
+          spec <= 1'b0;
+          if (!settle) state <= S_CONFIRM_B;
         end
-        S_CONFIRM_A: state <= S_CONFIRM_B;
         S_CONFIRM_B: begin
           confirm_ok[0] <= !rep_match;
           state         <= S_CONFIRM_M;
@@ -126,6 +137,25 @@ module ctrl (
         S_DONE: state <= S_DONE;
         default: state <= S_WRITE_REP;
       endcase
+      if (settle) begin
+        lo <= next_lo;
+        hi <= next_hi;
+        if (next_lo >= next_hi) begin
+          // earliest passing code found; code 15 leaves no room for the guard step (code 15 is
+          // only reached through a failed trial, never on an assumption)
+          if (next_lo == 4'd15) begin
+            fail_q     <= 1'b1;
+            final_code <= 4'd15;
+            state      <= S_DONE;
+          end else begin
+            final_code <= next_lo + 4'd1;
+            state      <= S_CONFIRM_A;
+          end
+        end else begin
+          trial_code <= next_mid;
+          state      <= S_TRIAL_A;
+        end
+      end
     end
 
   // CALIBRATION OPERATION OF THE NEXT CYCLE

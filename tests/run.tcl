@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Runs the project's own tests: the bench harness check and the search monitor's known answers.
+# Runs the project's own tests: the bench harness check, the search monitor's and ctrl's
+# calibration known answers.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -80,6 +81,27 @@ if {$code != 0} {
         set ok [expr {$code == 0 && [string match "PASS *" $verdict] && ![string match "*ERROR*" $output]}]
         if {$verdict eq ""} { set verdict "no verdict printed (exit $code)" }
         result "search_monitor $case" $ok $verdict
+    }
+}
+
+# CALIBRATION OF ctrl
+# Each group prints one verdict over its calibrations against a behavioural replica (code,
+# cal_fail and cycles to cal_done, against the binary search that waits for both results).
+set bench [file join $build ctrl_cal_tb]
+lassign [run iverilog -g2012 -s ctrl_cal_tb -o $bench rtl/ctrl.sv tests/ctrl_cal_tb.sv] code output
+if {$code != 0} {
+    result "ctrl_cal compile" 0 $output
+} else {
+    foreach case {
+        earliest equal_halves open_replica one_stack_open confirm_fails random_tables forced_code
+        reset_during
+    } {
+        lassign [run vvp -n $bench +case=$case] code output
+        set verdict [lsearch -inline -regexp [split $output \n] "^(PASS|FAIL) $case"]
+        set ok [expr {$code == 0 && [string match "PASS *" $verdict] && ![string match "*ERROR*" $output]}]
+        if {$verdict eq ""} { set verdict "no verdict printed (exit $code)" }
+        if {!$ok} { append verdict "\n$output" }
+        result "ctrl_cal $case" $ok $verdict
     }
 }
 

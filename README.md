@@ -30,6 +30,17 @@ and temperature. The macro runs from 1.08 to 1.32 V and 0 to 85 C.
  +---------------------------------------------------------------+
 ```
 
+At reset, ctrl writes the replica word and binary-searches the delay code for the earliest code
+at which the replica reads a one-bit mismatch through both compare stacks (search A: bit 15
+through SL and /D; search B: bit 14 through SLB and D), steps one code up (the guard step) and
+confirms that code with A, B and a full match; it gives code 15 and cal_fail when the search
+saturates or the confirmation fails. A trial takes two cycles: A's result arrives while B
+executes, and ctrl then launches the next trial, assuming that B passes when A read mismatch; if
+B reads match, that search is dropped and the trial redone from the right code. Calibration ends
+15 cycles after reset release (11 when it saturates), one more for each redone trial, 19 at most,
+and tries the same codes as the three-cycle trials before (`tests/ctrl_cal_tb.sv` checks every
+pair of earliest passing codes of A and B, and 2,000 random replicas, against that search).
+
 ## Results
 
 The benches simulate the drawn rows and sense amplifier: `signoff` extracts mlrow, the replica
@@ -90,10 +101,12 @@ make test       # the tests: own tests, signoff run on every configuration, sign
 `.ci/run` installs what is missing from Debian's packages, checks for the tools, for a Python
 with KLayout's module (`PYTHON_EXE`) and for the kit, and runs `make test`. The own tests
 (`tests/run.tcl`) check that every bench deck drives each input of the macro and hold the search
-monitor of the array benches to known answers; `tests/rules_test.py` holds the own layout-rule
+monitor of the array benches and ctrl's calibration to known answers; `tests/rules_test.py` holds the own layout-rule
 measure to 32 drawn cases and 7 refusals. Both print `N passed, N failed`. `make test` then
 measures LU.b and the wide-line space on both drawn rows (`make rules`) and runs `signoff run` on
-`signoff/ottmatchline.toml` (the macro's benches) and `signoff/mlrow.toml` (the drawn rows).
+`signoff/mlrow.toml` (the drawn rows) and then on `signoff/ottmatchline.toml` (the macro's
+benches), each with `-j` set to the machine's cores (`CORES`, from `nproc` unless given), so that
+no more simulations run than there are cores.
 After sign-off, `make cpu-times` prints each simulation's CPU time and the sum for each bench.
 
 Other targets: `make slice` (two mismatch samples) and `make ripple` at one corner
