@@ -124,8 +124,14 @@ relative tolerance of 2e-3 with a 100 ps step bound where they have no mismatch,
 signs off the two configurations side by side. Running side by side put 13 simulations on the
 8 cores for the row bench's first 24 minutes, and the runs that shared them took 50 to 70 % more
 CPU time (the typical slice samples 1 to 6 against 7 and 8), so the gain is smaller than the
-CPU cuts alone. The specification aims at 30 minutes; the item stands in `signoff/pending` as
-`ci_time`.
+CPU cuts alone. Since b2d63fe `make test` signs off one configuration after another on all
+cores, the benches feed VREF through 500 ohm (reset releases at 15.3 ns instead of 48.8), and
+calibration takes 15 cycles instead of 19. The slice at typical (2 mismatch samples, `signoff
+sim`, on a machine shared with other work) then took 649 and 635 s of ngspice analysis against
+753 and 742 s before; the matchline difference and the kicks moved by 0.6 mV at most, and skew,
+code and decisions did not move (build/signoff/after_slice_typ and before_slice_typ, 2026-12-26).
+CI has not been rerun since. The specification aims at 30 minutes; the item stands in
+`signoff/pending` as `ci_time`.
 
 ## Tools
 

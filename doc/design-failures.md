@@ -113,6 +113,7 @@ schematic runs (`signoff sim`) unless an entry says otherwise.
 - Fix: the benches start as a chip does. The supplies and VREF ramp from 0 in 1 ns, so every
   latch takes a defined state during the ramp, and ctrl holds reset for 44 ns, until VREF has
   settled behind its 2 kohm and 4 pF (5 RC). The decks use KLU at the default tolerances.
+  (Since b2d63fe VREF comes through 500 ohm, a reference buffer's output, and the hold is 12 ns.)
 
 ## Calibration failed in the whole macro: the select lines were driven by nothing
 
