@@ -30,6 +30,17 @@ and temperature. The macro runs from 1.08 to 1.32 V and 0 to 85 C.
  +---------------------------------------------------------------+
 ```
 
+At reset, ctrl writes the replica word and binary-searches the delay code for the earliest code
+at which the replica reads a one-bit mismatch through both compare stacks (search A: bit 15
+through SL and /D; search B: bit 14 through SLB and D), steps one code up (the guard step) and
+confirms that code with A, B and a full match; it gives code 15 and cal_fail when the search
+saturates or the confirmation fails. A trial takes two cycles: A's result arrives while B
+executes, and ctrl then launches the next trial, assuming that B passes when A read mismatch; if
+B reads match, that search is dropped and the trial redone from the right code. Calibration ends
+15 cycles after reset release (11 when it saturates), one more for each redone trial, 19 at most,
+and tries the same codes as the three-cycle trials before (`tests/ctrl_cal_tb.sv` checks every
+pair of earliest passing codes of A and B, and 2,000 random replicas, against that search).
+
 ## Results
 
 The benches simulate the drawn rows and sense amplifier: `signoff` extracts mlrow, the replica
@@ -94,10 +105,12 @@ make test       # the tests: own tests, signoff run on every configuration, sign
 `.ci/run` installs what is missing from Debian's packages, checks for the tools, for a Python
 with KLayout's module (`PYTHON_EXE`) and for the kit, and runs `make test`. The own tests
 (`tests/run.tcl`) check that every bench deck drives each input of the macro and hold the search
-monitor of the array benches to known answers; `tests/rules_test.py` holds the own layout-rule
+monitor of the array benches and ctrl's calibration to known answers; `tests/rules_test.py` holds the own layout-rule
 measure to 32 drawn cases and 7 refusals. Both print `N passed, N failed`. `make test` then
 measures LU.b and the wide-line space on both drawn rows (`make rules`) and runs `signoff run` on
-`signoff/ottmatchline.toml` (the macro's benches) and `signoff/mlrow.toml` (the drawn rows).
+`signoff/mlrow.toml` (the drawn rows) and then on `signoff/ottmatchline.toml` (the macro's
+benches), each with `-j` set to the machine's cores (`CORES`, from `nproc` unless given), so that
+no more simulations run than there are cores.
 After sign-off, `make cpu-times` prints each simulation's CPU time and the sum for each bench.
 
 Other targets: `make slice` (two mismatch samples) and `make ripple` at one corner
@@ -115,8 +128,14 @@ relative tolerance of 2e-3 with a 100 ps step bound where they have no mismatch,
 signs off the two configurations side by side. Running side by side put 13 simulations on the
 8 cores for the row bench's first 24 minutes, and the runs that shared them took 50 to 70 % more
 CPU time (the typical slice samples 1 to 6 against 7 and 8), so the gain is smaller than the
-CPU cuts alone. The specification aims at 30 minutes; the item stands in `signoff/pending` as
-`ci_time`.
+CPU cuts alone. Since b2d63fe `make test` signs off one configuration after another on all
+cores, the benches feed VREF through 500 ohm (reset releases at 15.3 ns instead of 48.8), and
+calibration takes 15 cycles instead of 19. The slice at typical (2 mismatch samples, `signoff
+sim`, on a machine shared with other work) then took 649 and 635 s of ngspice analysis against
+753 and 742 s before; the matchline difference and the kicks moved by 0.6 mV at most, and skew,
+code and decisions did not move (build/signoff/after_slice_typ and before_slice_typ, 2026-12-26).
+CI has not been rerun since. The specification aims at 30 minutes; the item stands in
+`signoff/pending` as `ci_time`.
 
 ## Tools
 
