@@ -19,6 +19,7 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 
 * WAVEFORMS FOR THE PLOTS (doc/plots.py)
 .save v(CLK) v(pwin) v(mark) i(Vdd_src) v(VREF) v(xcore.strobe) v(xcore.eval_s) v(xcore.eval_w) v(REP_MATCH)
+.save i(Vi_rows) i(Vi_sldrv) i(Vi_wrdrv) i(Vi_wldrv) i(Vi_dline) i(Vi_phase) i(Vi_buf)
 .save v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(xcore.xrep.ml)
 .save v(xcore.xr0.ml) v(xcore.xr1.ml) v(xcore.xr2.ml) v(xcore.xr3.ml) v(xcore.xr4.ml) v(xcore.xr5.ml) v(xcore.xr6.ml) v(xcore.xr7.ml)
 .save v(xcore.xr8.ml) v(xcore.xr9.ml) v(xcore.xr10.ml) v(xcore.xr11.ml) v(xcore.xr12.ml) v(xcore.xr13.ml) v(xcore.xr14.ml) v(xcore.xr15.ml)
@@ -43,4 +44,23 @@ meas tran t_power_end when v(pwin)=half fall=1
 meas tran i_average avg i(Vdd_src) from=t_power_start to=t_power_end
 let power_mw = -i_average*supply*1e3
 print power_mw
+* BY SUPPLY GROUP: each ammeter's average over the same window; the parts must add up to the total
+meas tran i_rows avg i(Vi_rows) from=t_power_start to=t_power_end
+meas tran i_sldrv avg i(Vi_sldrv) from=t_power_start to=t_power_end
+meas tran i_wrdrv avg i(Vi_wrdrv) from=t_power_start to=t_power_end
+meas tran i_wldrv avg i(Vi_wldrv) from=t_power_start to=t_power_end
+meas tran i_dline avg i(Vi_dline) from=t_power_start to=t_power_end
+meas tran i_phase avg i(Vi_phase) from=t_power_start to=t_power_end
+meas tran i_buf avg i(Vi_buf) from=t_power_start to=t_power_end
+let power_rows_mw = i_rows*supply*1e3
+let power_sldrv_mw = i_sldrv*supply*1e3
+let power_wrdrv_mw = i_wrdrv*supply*1e3
+let power_wldrv_mw = i_wldrv*supply*1e3
+let power_dline_mw = i_dline*supply*1e3
+let power_phase_mw = i_phase*supply*1e3
+let power_buf_mw = i_buf*supply*1e3
+let power_sum_mw = power_rows_mw + power_sldrv_mw + power_wrdrv_mw + power_wldrv_mw + power_dline_mw + power_phase_mw + power_buf_mw
+let power_unsplit_mw = power_mw - power_sum_mw
+print power_rows_mw power_sldrv_mw power_wrdrv_mw power_wldrv_mw power_dline_mw power_phase_mw power_buf_mw
+print power_sum_mw power_unsplit_mw
 .endc

@@ -20,7 +20,9 @@ Vc3 cs3 0 pulse({vdd} 0 4n 50p 50p 39.95n 80n)
 Xbc3 code3 cs3 vdd vss sg13g2_buf_1
 
 * DUT
-Xd in code3 code2 code1 code0 out vref vdd vss dline
+Xd in code3 code2 code1 code0 out vref vdd_dl vss dline
+* the delay line's own supply current, read through a 0 V source
+Vidl vdd vdd_dl 0
 
 * OUT LOAD: 17 SENSE AMPLIFIERS PLUS 20 FF WIRE
 Xcw out vss cap_cmim w=3.65u l=3.65u
@@ -84,7 +86,7 @@ Xrml16 vdd ml16 vss rppd w=1u l=2u
 Xsa16 ml16 pre_b out vref m16 vdd vss mlsa
 Xlm16 lm16 m16 vdd vss sg13g2_buf_1
 
-.save v(in) v(out) v(vdd) v(code0) v(code3)
+.save v(in) v(out) v(vdd) v(code0) v(code3) i(Vidl)
 .tran 50p 85.5n
 
 .control
@@ -441,5 +443,11 @@ if nbad = 0
   print fall_delay_ps
   print recovery_ps
 end
+* THE DELAY LINE'S OWN SUPPLY: average over the 16 code cycles, and late in a low phase (idle)
+meas tran i_dline avg i(Vidl) from=5n to=85n
+meas tran i_idle avg i(Vidl) from=4.5n to=5n
+let dline_power_uw = i_dline*vdd_v*1e6
+let dline_idle_uw = i_idle*vdd_v*1e6
+print dline_power_uw dline_idle_uw
 .endc
 .end

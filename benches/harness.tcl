@@ -84,6 +84,24 @@ proc bench_supply {} {
     return [join $lines "\n"]
 }
 
+# SUPPLY GROUPS: THE ASSEMBLY'S SUPPLY PIN AND THE NAME OF ITS AMMETER
+# Each group pin is fed from vdd through its own 0 V source, used only to read its current; the
+# standard-cell buffers from ctrl into the macro through one more (Vi_buf).
+proc supply_groups {} {
+    return {VDD_ROWS rows VDD_SL sldrv VDD_WR wrdrv VDD_WL wldrv VDD_DL dline VDD_PH phase}
+}
+
+proc supply_lines {} {
+    set lines [list \
+        "* ONE AMMETER A SUPPLY GROUP" \
+        "* 0 V sources that only measure: the bench reads each group's share of the supply current."]
+    foreach {pin group} [supply_groups] {
+        lappend lines "Vi_$group vdd vdd_$group 0"
+    }
+    lappend lines "Vi_buf vdd vdd_buf 0"
+    return [join $lines "\n"]
+}
+
 proc harness {file top} {
     global root
     set ports [subckt_ports [file join $root spice $top.sp] $top]
@@ -92,7 +110,8 @@ proc harness {file top} {
     set pin_outputs [lrange $names 2 end]
 
     # every input port of the assembly and the net that drives it
-    set driven [dict create CLK CLK VREF VREF VDD vdd VSS 0]
+    set driven [dict create CLK CLK VREF VREF VSS 0]
+    foreach {pin group} [supply_groups] { dict set driven $pin vdd_$group }
     foreach n $pin_outputs { dict set driven [macro_pin $n] [macro_pin $n] }
     set connections {}
     foreach port $ports {
@@ -116,6 +135,7 @@ proc harness {file top} {
     puts $out "* through 1 ohm of rsil. The bench's own supply ramps with it, as at power-up."
     puts $out "Xrsup vdd_src vdd 0 rsil w=10u l=0.72u"
     puts $out [bench_supply]
+    puts $out [supply_lines]
     puts $out ""
     puts $out "* CLOCK"
     puts $out "* It starts once the supplies are up, as a clock from a PLL does, and three cycles before"
@@ -145,10 +165,11 @@ proc harness {file top} {
     puts $out "Adac \[[join [lmap n $names {string cat dig_ $n}] " "]\] \[[join [lmap n $names {string cat bridge_ $n}] " "]\] to_analog"
     puts $out ""
     puts $out "* STANDARD-CELL BUFFERS FROM THE BRIDGES INTO THE MACRO"
+    puts $out "* Those that drive the macro's pins draw from vdd through Vi_buf."
     puts $out "Xbpwin pwin bridge_pwin vddb 0 sg13g2_buf_1"
     puts $out "Xbmark mark bridge_mark vddb 0 sg13g2_buf_1"
     foreach n $pin_outputs {
-        puts $out "Xb_$n [macro_pin $n] bridge_$n vdd 0 sg13g2_buf_2"
+        puts $out "Xb_$n [macro_pin $n] bridge_$n vdd_buf 0 sg13g2_buf_2"
     }
     puts $out ""
     puts $out "* MACRO"
