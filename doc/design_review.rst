@@ -34,7 +34,7 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - high
      - LAT_B and PRE_B fall only after EVAL_S and EVAL_W have fallen; back-to-back writes of
        differing words followed by full-match searches.
-     - array at five corners: the back-to-back writes of P and ~P entries and their full-match searches read right at every corner; the phase block bench gave 54 ps and 221 ps of non-overlap at fast
+     - array at five corners: the back-to-back writes of P and ~P entries and their full-match searches read right at every corner; the phase block bench (benches/blocks/phase.sp, measured loads, resized drivers, schematic, 2026-12-26) gave 60 ps and 202 ps of non-overlap at fast
    * - R4
      - ctrl launched on the rising edge that closes the latches, a hold race.
      - high

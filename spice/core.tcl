@@ -35,7 +35,7 @@ proc header {out name outputs} {
     puts $out "* COLUMN PERIPHERY"
     for {set i 0} {$i <= $msb} {incr i} {
         puts $out "Xsl$i lat_b K$i M$i eval_s sl$i slb$i VDD_SL VSS sldrv"
-        puts $out "Xwr$i lat_b pre_b D$i eval_w bl$i blb$i VDD_WR VSS wrdrv"
+        puts $out "Xwr$i lat_b D$i eval_w bl$i blb$i VDD_WR VSS wrdrv"
     }
 }
 

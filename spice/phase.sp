@@ -57,26 +57,26 @@ XMNEW1 ewn CLK ew1 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1 $ nand3 stack: drives 1
 XMNEW2 ew1 cd1 ew2 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1 $ nand3 stack: drives 1.5 um
 XMNEW3 ew2 wq VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1 $ nand3 stack: drives 1.5 um
 * PRE_B DRIVER
-XMPPA pba pn VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=3 $ skewed: fast rise
+XMPPA pba pn VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=3 $ skewed: fast rise; at 1.5 um PRE_B rose 37 ps before EVAL at fast
 XMNPA pba pn VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ skewed: slow edge not timed
 XMPPB pbb pba VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=3 $ skewed: slow edge not timed
 XMNPB pbb pba VSS VSS sg13_lv_nmos w=4.00u l=0.13u ng=4 $ skewed: fast fall
-XMPPC PRE_B pbb VDD VDD sg13_lv_pmos w=20.00u l=0.13u ng=20 $ 160 fF: edge < 150 ps slow
-XMNPC PRE_B pbb VSS VSS sg13_lv_nmos w=10.00u l=0.13u ng=10 $ 160 fF: edge < 150 ps slow
+XMPPC PRE_B pbb VDD VDD sg13_lv_pmos w=14.00u l=0.13u ng=14 $ 17 rows 4.6 fF each (extracted), 79 fF: 50 ps before EVAL at fast, with margin
+XMNPC PRE_B pbb VSS VSS sg13_lv_nmos w=7.00u l=0.13u ng=7 $ 79 fF: edge < 150 ps slow
 * LAT_B DRIVER
 XMPLA lba pn VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=3 $ skewed: fast rise
 XMNLA lba pn VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ skewed: slow edge not timed
 XMPLB lbb lba VDD VDD sg13_lv_pmos w=3.50u l=0.13u ng=4 $ skewed: slow edge not timed
 XMNLB lbb lba VSS VSS sg13_lv_nmos w=4.50u l=0.13u ng=5 $ skewed: fast fall
-XMPLC LAT_B lbb VDD VDD sg13_lv_pmos w=24.00u l=0.13u ng=24 $ 190 fF: edge < 150 ps slow
-XMNLC LAT_B lbb VSS VSS sg13_lv_nmos w=12.00u l=0.13u ng=12 $ 190 fF: edge < 150 ps slow
+XMPLC LAT_B lbb VDD VDD sg13_lv_pmos w=12.00u l=0.13u ng=12 $ 16 sldrv 2.0 + 16 wrdrv 1.4 + 17 wldrv 1.4 fF, 80 fF: 50 ps before EVAL at fast
+XMNLC LAT_B lbb VSS VSS sg13_lv_nmos w=6.00u l=0.13u ng=6 $ 80 fF: edge < 150 ps slow
 * EVAL_S DRIVER
 XMPSA esa esn VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ taper x3
 XMNSA esa esn VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ taper x3
 XMPSB esb esa VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=3 $ taper x4
 XMNSB esb esa VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=2 $ taper x4
-XMPSC EVAL_S esb VDD VDD sg13_lv_pmos w=10.00u l=0.13u ng=10 $ 100 fF: edge < 150 ps slow
-XMNSC EVAL_S esb VSS VSS sg13_lv_nmos w=5.00u l=0.13u ng=5 $ 100 fF: edge < 150 ps slow
+XMPSC EVAL_S esb VDD VDD sg13_lv_pmos w=10.00u l=0.13u ng=10 $ 16 sldrv 7.0 fF, 113 fF: edge < 150 ps slow
+XMNSC EVAL_S esb VSS VSS sg13_lv_nmos w=5.00u l=0.13u ng=5 $ 113 fF: edge < 150 ps slow
 * STR_EN DRIVER
 XMPTA sta esn VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 $ taper x3, own path
 XMNTA sta esn VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ taper x3, own path
@@ -89,6 +89,6 @@ XMPWA ewa ewn VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ taper x3
 XMNWA ewa ewn VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ taper x3
 XMPWB ewb ewa VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=3 $ taper x4
 XMNWB ewb ewa VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=2 $ taper x4
-XMPWC EVAL_W ewb VDD VDD sg13_lv_pmos w=12.00u l=0.13u ng=12 $ 120 fF: edge < 150 ps slow
-XMNWC EVAL_W ewb VSS VSS sg13_lv_nmos w=6.00u l=0.13u ng=6 $ 120 fF: edge < 150 ps slow
+XMPWC EVAL_W ewb VDD VDD sg13_lv_pmos w=12.00u l=0.13u ng=12 $ 16 wrdrv 3.8 + 17 wldrv 2.3 fF, 100 fF: edge < 150 ps slow
+XMNWC EVAL_W ewb VSS VSS sg13_lv_nmos w=6.00u l=0.13u ng=6 $ 100 fF: edge < 150 ps slow
 .ends

@@ -1,8 +1,10 @@
-.subckt wrdrv LAT_B PRE_B D EVAL_W BL BLB VDD VSS
-* BITLINE PRECHARGE AND EQUALISER
-XMP0 BL PRE_B VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ bitline back to 90 % in 0.16 ns at slow
-XMP1 BLB PRE_B VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ bitline back to 90 % in 0.16 ns at slow
-XMP2 BL PRE_B BLB VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ equaliser: half precharge, shares charge
+.subckt wrdrv LAT_B D EVAL_W BL BLB VDD VSS
+* BITLINE PRECHARGE AND EQUALISER, OFF ONLY WHILE THIS COLUMN WRITES
+* Gated by wp, high with either pull-down gate, not by PRE_B: searches leave the bit lines at VDD,
+* and PRE_B toggling 16 x 2.5 um of idle gates each cycle cost about 15 uW.
+XMP0 BL wp VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ bitline back to 90 % in 0.16 ns at slow
+XMP1 BLB wp VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ bitline back to 90 % in 0.16 ns at slow
+XMP2 BL wp BLB VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ equaliser: half precharge, shares charge
 * LOCAL LATCH CLOCK
 XMP3 lat LAT_B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ 2x n: balanced edge, small LAT_B load
 XMN3 lat LAT_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: drives two gates only
@@ -31,6 +33,12 @@ XMN12 gln EVAL_W gl1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 2-stack: late input
 XMN13 gl1 db VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 2-stack: settled before EVAL_W
 XMP14 gl gln VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ drives 1 um pull-down gate
 XMN14 gl gln VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ half p: balanced
+* PRECHARGE GATE: wp = NAND(gbn, gln), high while EVAL_W writes either value, low (precharge on)
+* with the pull-downs off, as late as WL falls (same two gates after EVAL_W)
+XMP17 wp gbn VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 $ precharge off as the pull-down turns on
+XMP18 wp gln VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 $ precharge off as the pull-down turns on
+XMN17 wp gbn wp1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 2-stack: 2.5 um of precharge gate
+XMN18 wp1 gln VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 2-stack: 2.5 um of precharge gate
 * WRITE PULL-DOWNS, ONE NMOS PER SIDE
 XMN15 BLB gb VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 $ 5x cell access: good 0 on BLB at sf
 XMN16 BL gl VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 $ 5x cell access: good 0 on BL at sf

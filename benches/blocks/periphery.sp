@@ -22,7 +22,7 @@ Vsel sel_in 0 pwl(0 0 15.10n 0 15.15n {vdd} 25.10n {vdd} 25.15n 0 28.50n 0 28.55
 Xbsel sel sel_in vdd 0 sg13g2_buf_1
 * DEVICES UNDER TEST
 Xsl lat_b key mask eval_s sl slb vddsl 0 sldrv
-Xwr lat_b pre_b d eval_w bl blb vdd 0 wrdrv
+Xwr lat_b d eval_w bl blb vdd 0 wrdrv
 Xwl lat_b sel eval_w wl vdd 0 wldrv
 * COLUMN: 16 UNSELECTED ROWS, ALTERNATE DATA
 Xc0 0 bl blb sl slb vdd vdd 0 camcell

@@ -18,23 +18,23 @@ Xbw we wes vdd vss sg13g2_buf_2
 * DUT
 Xp clk se we pre_b eval_s eval_w lat_b str_en vdd vss phase
 
-* PRE_B LOAD: THE 17 SAS BELOW, 48 PMOS 0.5U, 100 FF
-Xlp2 vdd pre_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=48
-Xcp pre_b vss cap_cmim w=8.16u l=8.16u
-* LAT_B LOAD: 100 X (NMOS 0.3U + PMOS 0.3U), 100 FF
-Xll1 vss lat_b vss vss sg13_lv_nmos w=30u l=0.13u ng=100
-Xll2 vdd lat_b vdd vdd sg13_lv_pmos w=30u l=0.13u ng=100
-Xcl lat_b vss cap_cmim w=8.16u l=8.16u
-* EVAL_S LOAD: 32 X (NMOS 0.4U + PMOS 0.4U), 60 FF
+* LOADS AS MEASURED: one drawn row, sldrv, wrdrv and wldrv each switched by a ramp (typical)
+* PRE_B LOAD: THE 17 SAS BELOW PLUS THE ROWS' WIRE, 79 FF IN ALL (4.6 FF A ROW)
+Xcp pre_b vss cap_cmim w=6.06u l=6.06u
+* LAT_B LOAD: 49 LATCH CLOCKS (NMOS 0.3U + PMOS 0.3U) AND WIRE, 80 FF
+Xll1 vss lat_b vss vss sg13_lv_nmos w=14.7u l=0.13u ng=49
+Xll2 vdd lat_b vdd vdd sg13_lv_pmos w=14.7u l=0.13u ng=49
+Xcl lat_b vss cap_cmim w=4.83u l=4.83u
+* EVAL_S LOAD: 32 X (NMOS 0.4U + PMOS 0.4U) AND WIRE, 113 FF (7.0 FF A SEARCH-LINE DRIVER)
 Xls1 vss eval_s vss vss sg13_lv_nmos w=12.8u l=0.13u ng=32
 Xls2 vdd eval_s vdd vdd sg13_lv_pmos w=12.8u l=0.13u ng=32
-Xcs eval_s vss cap_cmim w=6.32u l=6.32u
-* EVAL_W LOAD: 33 X (NMOS 0.4U + PMOS 0.4U), 80 FF
+Xcs eval_s vss cap_cmim w=7.00u l=7.00u
+* EVAL_W LOAD: 33 X (NMOS 0.4U + PMOS 0.4U), 80 FF, 100 FF IN ALL
 Xlw1 vss eval_w vss vss sg13_lv_nmos w=13.2u l=0.13u ng=33
 Xlw2 vdd eval_w vdd vdd sg13_lv_pmos w=13.2u l=0.13u ng=33
 Xcw eval_w vss cap_cmim w=7.30u l=7.30u
 * STR_EN LOAD: THE DELAY LINE AT CODE 15 (LATEST STROBE)
-Xd str_en hi hi hi hi strobe vdd vss dline
+Xd str_en hi hi hi hi strobe vref vdd vss dline
 * STROBE LOAD: 17 SENSE AMPLIFIERS PLUS 20 FF WIRE
 Xcq strobe vss cap_cmim w=3.65u l=3.65u
 * PRE_B OF THE SAS FROM THE PHASE BLOCK; VREF 2 KOHM, 4 PF

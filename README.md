@@ -43,7 +43,7 @@ Every figure in the table comes from the CI run of 2026-12-26 on a clean clone o
 |---|---|---|---|
 | whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | 0 at typical, slow, fast, sf and fs; codes 10, 10, 10, 9, 10 | `array`, extracted rows |
 | clock to slowest match output | <= 3 ns | 1.90 (typical), 2.45 (slow), 1.73 (fast), 2.04 (sf), 1.96 (fs) | `array`, extracted rows |
-| supply power, 200 MHz, random keys | <= 1 mW at typical | **1.62 at typical, missed**; 1.27 (slow), 2.07 (fast), 1.30 (sf), 1.99 (fs) | `array`, extracted rows |
+| supply power, 200 MHz, random keys | <= 1 mW at typical | **1.51 at typical, missed**; 1.19 (slow); by block at typical: rows 0.73, sldrv 0.44, phase 0.17, dline 0.15, pin buffers 0.01, wldrv and wrdrv 0.01 (runs build/v2t and build/v2s of 2026-12-26 on the resized periphery; CI of 8f36341: 1.62 typical, 1.27, 2.07, 1.30, 1.99) | `array`, extracted rows |
 | calibrated code under mismatch, 8 samples a corner | (3 to 12 aimed) | 9-10 (typical), 9-11 (slow), 9-10 (fast), 8-10 (sf), 9-10 (fs); no cal_fail in the 40 runs | `slice`, extracted rows |
 | matchline difference at the strobe, 8 mismatch samples a corner | >= 150 mV | at least 858 (typical), 489 (slow), 1208 (fast), 515 (sf), 1173 (fs) | `slice`, extracted rows |
 | slice decisions, kickback and search-line skew under mismatch | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 4.6 mV on VREF, 17.2 mV on a full-match matchline and 9.0 ps, in all 40 runs | `slice`, extracted rows |
@@ -51,8 +51,8 @@ Every figure in the table comes from the CI run of 2026-12-26 on a clean clone o
 | search errors and cell flips under 100 mV ripple | 0 | 0 errors and 0 flips at typical, slow, fast, sf and fs; codes 9, 10, 9, 8, 10 | `ripple`, extracted rows |
 | sense-amplifier offset sigma, 40 samples | <= 15 mV | 8.2 (typical), 9.6 (slow), 6.5 (fast), 9.7 (sf), 6.4 (fs); means 0.05 to 0.97 mV | `offset`, extracted mlsa |
 | dynamic threshold (lower of data row and replica) | >= -150 mV | -2.8 (typical), +16.3 (slow), +3.4 (fast), +19.0 (sf), -11.4 (fs) | `dynamic`, extracted rows |
-| delay-line step ratio, max/min | <= 1.5 | 1.24 (typical), 1.30 (slow), 1.28 (fast), 1.34 (sf), 1.20 (fs) | `dline`, schematic |
-| delay-line code 15 | <= 1.4 ns | 1.14 (typical), 1.23 (slow), 1.19 (fast), 1.10 (sf), 1.26 (fs) | `dline`, schematic |
+| delay-line step ratio, max/min | <= 1.5 | 1.32 (typical), 1.37 (slow), 1.32 (fast), 1.38 (sf), 1.25 (fs) (`signoff sim` of the resized delay line, 2026-12-26) | `dline`, schematic |
+| delay-line code 15 | <= 1.4 ns | 1.12 (typical), 1.20 (slow), 1.16 (fast), 1.05 (sf), 1.25 (fs) (as above) | `dline`, schematic |
 | whole pattern at 300 MHz (stretch) | 0 errors | 0 at typical, code 10, clock to match 1.86 ns, 2.38 mW | `array300`, extracted rows |
 | drawn rows mlrow and mlrep and mlsa alone: kit DRC, LVS | 0 errors, match | 0 errors, match; rows 103.89 x 11.93 um (1238.9 um2), mlsa 28.47 x 10.84 um (308.6 um2) | `signoff/mlrow.toml`, drawn |
 | LU.b and the space beside wide lines (own measure) | 0 | 0 on both rows and mlsa (TopMetal2 not drawn, so its rule is not judged) | `make rules`, drawn |
@@ -147,12 +147,13 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 
 `signoff/pending` holds every open row with its reason; CI prints it after each run. In short:
 
-- Supply power: 1.62 mW at typical against 1 mW (`ottmatchline:spec:power`). Measured by
-  block: search lines and their drivers 0.44 mW, matchline precharge 0.30, delay line 0.23, the
-  sense amplifiers' strobe buffers 0.22, phase 0.21, their latches 0.16 (on 1.58 mW, before the
-  transmission gates). One scratch attempt (the delay line's comparator off while idle, the
-  bit-line precharge on EVAL_W) gave 1.49 mW; under 1 mW needs search lines that switch only on
-  changed key bits, or a lower matchline swing.
+- Supply power: 1.51 mW at typical against 1 mW (`ottmatchline:spec:power`). The array bench
+  prints each supply group's share (`power_rows_mw`, `power_sldrv_mw`, ...; their sum equals
+  `power_mw`). The delay line's comparator is now off while idle and after its trip, and the
+  strobe, phase and bit-line precharge drivers are sized for measured loads (1.62 to 1.51 mW;
+  doc/design-failures.md, "Periphery resized: result"). Under 1 mW needs search lines that
+  switch only on changed key bits, or a lower matchline swing; phase (0.17) and the delay line
+  (0.15) are still over their 0.10 mW budgets.
 - The corner crossings (`make crossings`, 2026-12-26): all five calibrate without cal_fail and
   read every search right, but the delay line's code 15 takes 1.496 ns at slow process, 1.32 V,
   85 C against the own 1.4 ns (`corner_crossings`).

@@ -457,3 +457,81 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   1.32 V with VREF 0.76 V that swing is 0.56 V, and slow hot transistors stretch each step.
 - Fix: open (`corner_crossings`): a shorter step at the high supply, or the range's top checked
   against the high phase at that crossing.
+
+## Power by block, measured in the array bench
+
+- Measured: the array deck now feeds each block group of the assembly (rows with their cells,
+  matchline precharge and sense amplifiers; sldrv; wrdrv; wldrv; dline; phase) and the pin
+  buffers from ctrl through a 0 V source of its own and prints each group's power over the same
+  window as `power_mw`. Starting point (commit 0bcbab7 with the supply pins only, run build/v0,
+  `signoff sim ... array --corner typical`, extracted rows, 2026-12-26): 1.623 mW = rows 0.724,
+  sldrv 0.438, dline 0.227, phase 0.211, pin buffers 0.013, wldrv 0.006, wrdrv 0.005 (sum equal
+  to the total within 3e-7 mW); 0 errors, code 10, clock to match 1.898 ns. The window holds 8
+  random-key searches in which every matchline falls fully before the strobe.
+
+## The delay line's comparator drew current while idle through its own pair
+
+- Failed: with the tail gated by IN and by nd (off once tripped) and the mirror diode pulled up
+  while IN is low, the delay-line bench still drew 50 uA while IN was low (typical).
+- Cause: while IN is low x1 is high and x2 is held low by XMRD, so the x1 device of the pair
+  conducts backwards from ct into x2: VDD, mirror diode, VREF device, ct, x1 device, x2, XMRD.
+  This is the "mirror conducts while IN is low" of the diagnostic above (72 uW idle in the bench
+  before any change).
+- Fix: XMCG, an nmos gated by IN between x2 and the pair; a keeper pmos on x2 gated by nd holds
+  the trip once the tail is off. Idle 0.6 uW at typical (dline bench).
+
+## The idle comparator woke up too late for code 0
+
+- Failed: with the comparator off while idle the step ratio rose to 1.96 (mirror diode pulled to
+  VDD while idle) and 1.52 (without that pull-up), typical, dline bench; the 0-to-1 step fell to
+  38-41 ps against 49 ps before.
+- Cause: the pair and mirror start from no bias; at code 0 x1 crosses VREF about 240 ps after IN
+  rises, while the mirror's gate da is still settling, so code 0 alone is delayed.
+- Fix: the tail 4 um at 0.13 um (was 2 um at 0.30): step ratio 1.32 (typical), 1.37 (slow),
+  1.32 (fast), 1.38 (sf), 1.25 (fs); code 15 at 1.12, 1.20, 1.16, 1.05, 1.25 ns (dline bench,
+  schematic delay line on the extracted mlsa). 2 um at 0.30 with a wide trip switch gave 1.46,
+  4 um at 0.30 gave 1.35 with the old driver and 1.42 with the new one, 6 um at 0.13 gave 1.33,
+  mirror 4 um gave 1.45 (typical, scratch runs).
+
+## The strobe driver sized for real loads fell too slowly at slow
+
+- Failed: the delay line's driver cut from 32/14 um to 16/7 um for the measured STROBE load
+  left OUT at 0.12 V 0.6 ns after IN fell at slow (the bench's check of OUT low in the low
+  phase); the fall delay was 270 ps.
+- Cause: the nmos and the NAND's IN pmos (halved to 3 um) together; the load is 0.22 pF, not
+  0.47: 17 rows of 11.8 fF each (one extracted mlrow with a 100 ps ramp on STROBE: the strobe
+  buffer's 1.5 um and the transmission gates' 2 um of gate, 6.2 fF of wire) plus the bench's
+  20 fF.
+- Fix: nmos 10 um, NAND pmos 4 um; OUT fall delay 217 ps at slow, 139 ps at typical.
+
+## Phase drivers sized for the measured loads rose too late at fast
+
+- Failed: PRE_B and LAT_B drivers and their predrivers halved for the measured loads put PRE_B's
+  90 % only 37 ps before EVAL's 10 % at fast (limit 50 ps; phase block bench with the measured
+  loads; the old sizes gave 65 ps there).
+- Cause: the predrivers' fixed wire and drain load does not scale with them.
+- Fix: predrivers kept; PRE_B 14/7 um for 79 fF (17 rows at 4.6 fF, extracted), LAT_B 12/6 um for
+  80 fF (16 sldrv at 2.0, 16 wrdrv and 17 wldrv at 1.4 fF each): 60 ps at fast. EVAL_S (113 fF)
+  and EVAL_W (100 fF) keep their sizes. The loads were measured with one of each block on a
+  100 ps ramp at typical; the old block bench's loads were guesses (200 fF on PRE_B and LAT_B).
+
+## Bit-line precharge on PRE_B in every search
+
+- Failed: PRE_B, toggling every cycle, also drove the 16 write drivers' bit-line precharge and
+  equaliser gates (3.3 fF a column, measured), idle in searches: about 15 uW from phase.
+- Fix: the precharge gate is wp = NAND(gbn, gln) inside wrdrv, high only while EVAL_W writes
+  either value, and falling with the pull-down gates, two gates after EVAL_W as WL does. Writes
+  read right in the array at typical and slow (below); not run at fast, sf, fs.
+
+## Periphery resized: result (array, extracted rows, 2026-12-26)
+
+- Typical (run build/v2t): 0 errors, 0 search errors, code 10, clock to match 1.869 ns,
+  1.508 mW = rows 0.725, sldrv 0.438, phase 0.175, dline 0.146, pin buffers 0.013, wldrv 0.006,
+  wrdrv 0.005 (from 1.623 at the starting point, run build/v0). Slow (run build/v2s): 0 errors,
+  code 10, 2.471 ns, 1.188 mW (rows 0.571, sldrv 0.353, phase 0.135, dline 0.109).
+- STROBE rises in 127 ps (10-90 %) at typical and 185 ps at slow in the array (101 ps with the
+  32 um driver); the slice's kick figures were not rerun with the slower edge.
+- Still over budget: phase 0.175 mW (budget 0.10), delay line with STROBE 0.146 (0.10). Of the
+  delay line about 0.06 mW is STROBE's 0.22 pF itself and about 0.02 the switched load at
+  code 10 (C V2 f estimates).
+- Fix: open (`ottmatchline:spec:power`).
