@@ -496,3 +496,32 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   step of q's poly outside its pad (Gat.a), and the weak cell's SLB gate pad 0.16 um from q's
   gate (Gat.b). Fix: pads 0.30 x 0.31 um, lines run 0.05 um past their vias, the poly steps
   inside the cross-coupling pads, the SLB contact 0.15 um higher; DRC 0, LVS match.
+
+## The sense amplifier's energy per strobe
+
+- Failed: the 17 sense amplifiers, strobed on every search, take about 0.38 mW of the typical
+  supply against a plan budget of 0.12 mW for amplifiers, strobe buffers and output latches
+  (about 35 fJ a strobe each).
+- Measured (build/h_sa/energy.sp, a scratch deck: mlsa on its own supply, STROBE at 200 MHz
+  through sg13g2_buf_4 on another, PRE_B held off, ML fed through a kit resistor and 30 fF,
+  VREF as the offset bench, MATCH loaded by buf_1 and 10 fF; typical, 8 strobes): drawn mlsa
+  125.0 fJ a strobe with ML falling each cycle (131.5 with ML held high), schematic 76.1 (83.0);
+  the STROBE pin's buffer 65.9 fJ drawn (49.6 schematic). The drawn cell's extra 49 fJ is
+  wiring and diffusion: sd 10.4 fF, sb 8.3, on/op 6.6/6.8, x1/x2 4.2/4.0, tail 3.5 fF of
+  extracted capacitance, and the 6 um2 diffusion lump on sd (kit_ext_same_net_diffusion).
+- Attempt 1 (schematic, typical, one change at a time, ML falling): XMB2 0.6/1.2 um -7.9 fJ;
+  latch pairs XM3..XM6 1.0 um -5.9; tail 1.0 um -4.1; resets 0.15 um -2.2; XMB1 0.3/0.6 -1.1
+  (and -3.7 in the pin's buffer) but 22 ps slower to op; gate dummies 0.3 um -2.3 but 67 ps
+  slower (their channel lifts g1/g2 as sd rises); the NAND latch's inputs 0.6 um -1.7.
+  Latch pairs at 0.8 um with XMB2 0.4/0.8: 55.6 fJ, but offset sigma 11.0 mV at sf on the
+  schematic against 9.8 at 1.0 um.
+- Landed: XMB2 0.6/1.2 um, resets 0.15 um, latch pairs 1.0 um (tail kept: XMTa/XMTb share
+  their diffusion with the NAND latch's pull-down stacks, which would have to narrow with it).
+  Drawn 113.5 fJ with ML falling (119.3 held high), schematic 60.2 (66.9), about 0.039 mW
+  less over 17 amplifiers; strobe to op 417 ps drawn against 393.
+  Drawn mlsa, `signoff sim signoff/ottmatchline.toml offset` (40 samples): sigma 9.41 mV
+  (typical), 11.09 (slow), 7.81 (fast), 11.45 (sf), 7.41 (fs), against 8.2, 9.6, 6.5, 9.7, 6.4
+  before. `dynamic`: +3.7 mV (typical), +24.5 (slow), +18.0 (fast), +26.3 (sf), +1.4 (fs).
+- Open: the budget needs about 3 times less; sizes alone cannot reach it, since the wiring of
+  sb, sd, on/op and x1/x2 alone is about 53 fJ a strobe. It needs a shorter strobe buffer
+  drawing (sb and sd run the cell's length) and fewer sd loads (the dummies' lump, the tail).
