@@ -521,7 +521,9 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   equaliser gates (3.3 fF a column, measured), idle in searches: about 15 uW from phase.
 - Fix: the precharge gate is wp = NAND(gbn, gln) inside wrdrv, high only while EVAL_W writes
   either value, and falling with the pull-down gates, two gates after EVAL_W as WL does. Writes
-  read right in the array at typical and slow (below); not run at fast, sf, fs.
+  read right in the array at typical and slow (below); not run at fast, sf, fs. The same
+  periphery with the precharge left on PRE_B (and PRE_B at 20/10 um) drew 1.529 mW at typical,
+  phase 0.197 (run build/v1t), against 1.508 and 0.175 with wp.
 
 ## Periphery resized: result (array, extracted rows, 2026-12-26)
 
@@ -530,7 +532,10 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   wrdrv 0.005 (from 1.623 at the starting point, run build/v0). Slow (run build/v2s): 0 errors,
   code 10, 2.471 ns, 1.188 mW (rows 0.571, sldrv 0.353, phase 0.135, dline 0.109).
 - STROBE rises in 127 ps (10-90 %) at typical and 185 ps at slow in the array (101 ps with the
-  32 um driver); the slice's kick figures were not rerun with the slower edge.
+  32 um driver). The slice at typical with 2 mismatch samples (run build/v2t, extracted rows):
+  0 errors, codes 10 and 11, matchline difference at least 943 mV, VREF kick at most 4.2 mV,
+  matchline kick at most 12.1 mV, search-line skew at most 8.4 ps; at slow (run build/v2s):
+  0 errors, codes 11 and 12, at least 620 mV, 4.2 mV, 17.0 mV and 9.1 ps.
 - Still over budget: phase 0.175 mW (budget 0.10), delay line with STROBE 0.146 (0.10). Of the
   delay line about 0.06 mW is STROBE's 0.22 pF itself and about 0.02 the switched load at
   code 10 (C V2 f estimates).
