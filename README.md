@@ -127,9 +127,12 @@ CPU time (the typical slice samples 1 to 6 against 7 and 8), so the gain is smal
 CPU cuts alone. Since b2d63fe `make test` signs off one configuration after another on all
 cores, the benches feed VREF through 500 ohm (reset releases at 15.3 ns instead of 48.8), and
 calibration takes 15 cycles instead of 19. The slice at typical (2 mismatch samples, `signoff
-sim`, on a machine shared with other work) then took 649 and 635 s of ngspice analysis against
-753 and 742 s before; the matchline difference and the kicks moved by 0.6 mV at most, and skew,
-code and decisions did not move (build/signoff/after_slice_typ and before_slice_typ, 2026-12-26).
+sim -j 1`, before and after run side by side on a machine shared with other work) took 367 and
+322 s of ngspice analysis against 387 and 424 s before (689 against 811 s, 15 % less); the
+matchline difference and the kicks moved by 0.6 mV at most, and skew, code and decisions did not
+move (build/signoff/pair_after_slice_typ and pair_before_slice_typ, 2026-12-26). Load matters
+as much: the same two runs took 649 and 635 s, and 753 and 742 s, at other times of the day. The
+array at typical took 1996 s after the change, the row 846 s and the ripple 619 s, each alone.
 CI has not been rerun since. The specification aims at 30 minutes; the item stands in
 `signoff/pending` as `ci_time`.
 
