@@ -25,13 +25,13 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 .save v(xcore.xr8.ml) v(xcore.xr9.ml) v(xcore.xr10.ml) v(xcore.xr11.ml) v(xcore.xr12.ml) v(xcore.xr13.ml) v(xcore.xr14.ml) v(xcore.xr15.ml)
 .save v(MATCH0) v(MATCH1) v(MATCH2) v(MATCH3) v(MATCH4) v(MATCH5) v(MATCH6) v(MATCH7)
 .save v(MATCH8) v(MATCH9) v(MATCH10) v(MATCH11) v(MATCH12) v(MATCH13) v(MATCH14) v(MATCH15)
-* reset until the edge at 14 ns, calibration 15 cycles (17 allowed: two redone trials), 71 operations,
+* reset until the edge at 14 ns, calibration 15 cycles (19 at most, with every trial redone), 71 operations,
 * the check 2.5 cycles later
 * Step at most 100 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
 * the sense amplifiers' latches as they fired, and Newton ended in a NaN (doc/design-failures.md,
 * "The delay line's comparator stopped ngspice"; the steps before the stops were 130 to 160 ps).
 * The slice, whose mismatch samples stopped, keeps 40 ps; this deck has no mismatch.
-.tran 20p {14n + 91*period} 0 100p
+.tran 20p {14n + 93*period} 0 100p
 
 .control
 set wr_singlescale

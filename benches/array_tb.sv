@@ -4,7 +4,7 @@
 module array_tb #(
     parameter int ROWS            = 16,  // 16: whole array; 2: the slice's two data rows
     parameter real RESET_NS       = 12,  // VREF's 1 ns ramp, then 5 RC behind 500 ohm and 4 pF (10.2 ns)
-    parameter int CAL_CYCLES      = 17,  // after reset release: 15, one more a redone trial; the decks allow 17
+    parameter int CAL_CYCLES      = 19,  // after reset release: 15, one more a redone trial, 19 at most
     parameter int RANDOM_SEARCHES = 8,
     parameter int SLICE_PAIRS     = 1,   // slice: full-match and one-bit-mismatch search pairs
     parameter int FORCE_CODE      = -1,  // 0 to 15: cal_force with this code (drift runs); -1: unused

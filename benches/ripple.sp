@@ -15,7 +15,8 @@ ottmatchline ripple: the slice under 100 mV peak-to-peak supply ripple with 1 ns
 * SUPPLY RAMP AND RIPPLE
 * The supply ramps from 0 to the trough and stays there through reset and calibration (the
 * pattern starts at the falling edge after calibration, 91.5 ns, or 101.5 ns with two redone
-* trials), then the 5.25 ns ripple walks across every phase of the 5 ns clock during the 22 searches.
+* trials; with more, the last trials see the ripple), then the 5.25 ns ripple walks across every
+* phase of the 5 ns clock during the 22 searches.
 .param ripple_start={14n + 18*period}
 .csparam supply={vdd}
 Vdd_ramp vdd_trough 0 pwl(0 0 1n {vdd-0.05})
@@ -25,13 +26,13 @@ Vdd_src vdd_src vdd_trough pulse(0 0.1 {ripple_start} 1n 1n 1.625n 5.25n)
 .save v(xcore.xr0.xc0_q) v(xcore.xr0.xc1_q) v(xcore.xr0.xc2_q) v(xcore.xr0.xc3_q) v(xcore.xr0.xc4_q) v(xcore.xr0.xc5_q) v(xcore.xr0.xc6_q) v(xcore.xr0.xc7_q) v(xcore.xr0.xc8_q) v(xcore.xr0.xc9_q) v(xcore.xr0.xc10_q) v(xcore.xr0.xc11_q) v(xcore.xr0.xc12_q) v(xcore.xr0.xc13_q) v(xcore.xr0.xc14_q) v(xcore.xr0.xc15_q)
 .save v(xcore.xr1.xc0_q) v(xcore.xr1.xc1_q) v(xcore.xr1.xc2_q) v(xcore.xr1.xc3_q) v(xcore.xr1.xc4_q) v(xcore.xr1.xc5_q) v(xcore.xr1.xc6_q) v(xcore.xr1.xc7_q) v(xcore.xr1.xc8_q) v(xcore.xr1.xc9_q) v(xcore.xr1.xc10_q) v(xcore.xr1.xc11_q) v(xcore.xr1.xc12_q) v(xcore.xr1.xc13_q) v(xcore.xr1.xc14_q) v(xcore.xr1.xc15_q)
 .save v(xcore.xrep.xc0_q) v(xcore.xrep.xc1_q) v(xcore.xrep.xc2_q) v(xcore.xrep.xc3_q) v(xcore.xrep.xc4_q) v(xcore.xrep.xc5_q) v(xcore.xrep.xc6_q) v(xcore.xrep.xc7_q) v(xcore.xrep.xc8_q) v(xcore.xrep.xc9_q) v(xcore.xrep.xc10_q) v(xcore.xrep.xc11_q) v(xcore.xrep.xc12_q) v(xcore.xrep.xc13_q) v(xcore.xrep.xc14_q) v(xcore.xrep.xc15_q)
-* reset until the edge at 14 ns, calibration 15 cycles (17 allowed: two redone trials), 26 operations,
+* reset until the edge at 14 ns, calibration 15 cycles (19 at most, with every trial redone), 26 operations,
 * the check 2.5 cycles later
 * Step at most 100 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
 * the sense amplifiers' latches as they fired, and Newton ended in a NaN (doc/design-failures.md,
 * "The delay line's comparator stopped ngspice"; the steps before the stops were 130 to 160 ps).
 * The slice, whose mismatch samples stopped, keeps 40 ps; this deck has no mismatch.
-.tran 20p {14n + 46*period} 0 100p
+.tran 20p {14n + 48*period} 0 100p
 
 .control
 run

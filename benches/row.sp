@@ -22,13 +22,13 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 
 .save v(VREF) v(xcore.strobe) v(xcore.eval_s) v(xcore.sl0) v(xcore.slb0) v(MATCH0) v(MATCH1)
 .save v(xcore.xr0.ml) v(xcore.xr1.ml) v(xcore.xrep.ml) v(REP_MATCH)
-* reset until the edge at 14 ns, calibration 15 cycles (17 allowed: two redone trials), 48 operations,
+* reset until the edge at 14 ns, calibration 15 cycles (19 at most, with every trial redone), 48 operations,
 * the check 2.5 cycles later
 * Step at most 100 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
 * the sense amplifiers' latches as they fired, and Newton ended in a NaN (doc/design-failures.md,
 * "The delay line's comparator stopped ngspice"; the steps before the stops were 130 to 160 ps).
 * The slice, whose mismatch samples stopped, keeps 40 ps; this deck has no mismatch.
-.tran 20p {14n + 69*period} 0 100p
+.tran 20p {14n + 71*period} 0 100p
 
 .control
 run

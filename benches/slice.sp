@@ -18,14 +18,14 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 
 .save v(mark) v(VREF) v(xcore.strobe) v(xcore.eval_s) v(xcore.sl15) v(xcore.slb15)
 .save v(xcore.xr0.ml) v(xcore.xr1.ml)
-* reset until the edge at 14 ns, calibration 15 cycles (17 allowed: two redone trials), 6 operations,
+* reset until the edge at 14 ns, calibration 15 cycles (19 at most, with every trial redone), 6 operations,
 * the check 2.5 cycles later
 * Step at most 40 ps: with 300 ps ngspice stepped over the strobe delay line's comparator and
 * the sense amplifiers' latches as they fired, and Newton ended in a NaN (doc/design-failures.md,
 * "The delay line's comparator stopped ngspice"). The array's 100 ps ran two mismatch samples at
 * typical and fs through (2026-12-26), but calibrated fs sample 2 to code 10 where 40 ps gives 9
 * and moved ml_diff by up to 1.3 %, so 40 ps stays.
-.tran 20p {14n + 26*period} 0 40p
+.tran 20p {14n + 28*period} 0 40p
 
 .control
 run
