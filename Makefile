@@ -76,20 +76,26 @@ unit-tests: netlists
 	$(MAKE) --no-print-directory rules-test
 
 # OWN TESTS, SIGN-OFF OF EVERY CONFIGURATION, THEN THE OPEN ITEMS
-# The configurations are signed off one after another, each on all the cores (CORES), so that no
-# more simulations run than there are cores: side by side, 13 runs on 8 cores took 50 to 70 % more
-# CPU time each.
+# The two configurations are signed off side by side with their -j adding up to the cores
+# (CORES), so that no more simulations run than there are cores (13 runs on 8 cores took 50 to
+# 70 % more CPU time each) and neither waits on the other's last runs: the drawn rows' five row
+# runs (about 14 CPU-minutes each) take one core, the macro's benches the rest. The rows' log is
+# printed when both have ended.
 CORES ?= $(shell nproc)
+ROW_CORES := 1
+MACRO_CORES := $(shell n=$$(( $(CORES) - $(ROW_CORES) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
 test: all
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
 	$(MAKE) --no-print-directory rules-test || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    echo "== signoff run -j $(CORES) $$config"; \
-	    signoff run -j $(CORES) $$config || status=1; \
-	done; \
+	echo "== signoff run -j $(ROW_CORES) signoff/mlrow.toml (side by side, log printed below)"; \
+	signoff run -j $(ROW_CORES) signoff/mlrow.toml > $(BUILD)/signoff-mlrow.log 2>&1 & rows=$$!; \
+	echo "== signoff run -j $(MACRO_CORES) signoff/ottmatchline.toml"; \
+	signoff run -j $(MACRO_CORES) signoff/ottmatchline.toml || status=1; \
+	wait $$rows || status=1; \
+	echo "== signoff run -j $(ROW_CORES) signoff/mlrow.toml"; cat $(BUILD)/signoff-mlrow.log; \
 	$(MAKE) --no-print-directory cpu-times; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
