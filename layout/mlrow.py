@@ -483,7 +483,7 @@ def sa_rows(spread=0.0):
         N("XMTb", "VSS", "tail", "sd", 1.00, 0.13, share=True),
         Dev("XMN2", "nmos", ["VREF", "g2", "VREF", "sb"], 1.00, 0.13, 2),
         N("XMJN2", "VREF", "VREF", "sd", 0.50, 0.13, share=True), N("XMD2", "sd", "sd", "g2", 0.50, 0.40),
-        Dev("XMB2N", "nmos", ["VSS", "sd", "VSS", "sb"], 0.60, 0.13, 2),
+        Dev("XMB2N", "nmos", ["VSS", "sd", "VSS", "sb"], 1.20, 0.13, 2),
         N("XMB1N", "sb", "VSS", "STROBE", 0.50, 0.13),
     ]
     sa_p = [
@@ -497,7 +497,7 @@ def sa_rows(spread=0.0):
         P("XMS5", "VDD", "qb", "op", 1.00, 0.13), P("XMS6", "qb", "VDD", "MATCH", 0.30, 0.13),
         P("XMR2", "op", "VDD", "sd", 0.15, 0.13), P("XMR4", "VDD", "x2", "sd", 0.15, 0.13, share=True),
         Dev("XMI2", "pmos", ["VREF", "g2", "VREF", "STROBE"], 1.00, 0.13, 2), P("XMJ2", "VREF", "VREF", "sb", 0.50, 0.13),
-        Dev("XMB2P", "pmos", ["sd", "VDD", "sd", "VDD", "sb"], 1.20, 0.13, 3),
+        Dev("XMB2P", "pmos", ["sd", "VDD", "sd", "VDD", "sb"], 2.40, 0.13, 3),
         P("XMB1P", "VDD", "sb", "STROBE", 1.00, 0.13),
     ]
     # spread: extra space either side of the pmos latch (XM5/XM6), which moves the pmos stubs

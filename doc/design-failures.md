@@ -515,13 +515,24 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   slower (their channel lifts g1/g2 as sd rises); the NAND latch's inputs 0.6 um -1.7.
   Latch pairs at 0.8 um with XMB2 0.4/0.8: 55.6 fJ, but offset sigma 11.0 mV at sf on the
   schematic against 9.8 at 1.0 um.
-- Landed: XMB2 0.6/1.2 um, resets 0.15 um, latch pairs 1.0 um (tail kept: XMTa/XMTb share
-  their diffusion with the NAND latch's pull-down stacks, which would have to narrow with it).
-  Drawn 113.5 fJ with ML falling (119.3 held high), schematic 60.2 (66.9), about 0.039 mW
-  less over 17 amplifiers; strobe to op 417 ps drawn against 393.
-  Drawn mlsa, `signoff sim signoff/ottmatchline.toml offset` (40 samples): sigma 9.41 mV
-  (typical), 11.09 (slow), 7.81 (fast), 11.45 (sf), 7.41 (fs), against 8.2, 9.6, 6.5, 9.7, 6.4
-  before. `dynamic`: +3.7 mV (typical), +24.5 (slow), +18.0 (fast), +26.3 (sf), +1.4 (fs).
+- Attempt 2 (drawn): XMB2 0.6/1.2 um, resets 0.15 um, latch pairs 1.0 um (tail kept: XMTa/XMTb
+  share their diffusion with the NAND latch's pull-down stacks, which would have to narrow with
+  it): 113.5 fJ with ML falling (119.3 held high), schematic 60.2 (66.9). Offset sigma (40
+  samples, `signoff sim signoff/ottmatchline.toml offset`): 9.41 mV (typical), 11.09 (slow),
+  7.81 (fast), 11.45 (sf), 7.41 (fs), against 8.2, 9.6, 6.5, 9.7, 6.4 before; `dynamic`: +3.7,
+  +24.5, +18.0, +26.3, +1.4 mV. Failed: the slice at slow (2 samples, build/h_sa/slice1_slow)
+  read ml_kick 26.3 to 26.7 mV against 21.4 to 21.8 with the old mlsa (build/h_sa/base, same
+  seeds). Cause: the slower sd edge; XMJN1 on sd no longer takes XMN1's sb edge back off ML in
+  step. A kick proxy (ML behind 26 kohm and 30 fF, strobe window minimum; slow, drawn) read
+  11.4 mV at XMB2 0.6/1.2, 9.6 at 0.9/1.8, 8.4 at 1.2/2.4 and 8.1 for the old cell. Fix: XMB2
+  back to 1.2/2.4 um.
+- Landed (attempt 3): resets 0.15 um and latch pairs 1.0 um only. Drawn energy with the kick
+  proxy deck (build/h_sa/energy_k.sp, typical): 118.5 fJ with ML falling (124.7 held high)
+  against 124.5 (131.0) for the old cell, 5 % less, about 0.02 mW over 17 amplifiers; strobe to
+  op 385 ps against 400. Slice at slow, 2 samples (build/h_sa/slice2_slow against
+  build/h_sa/base's slice0_slow, same seeds): 0 search errors, ml_kick 22.09 and 21.82 mV
+  (21.38, 21.80 before), vref_kick 4.31, 4.29 (4.22, 4.24), t_search 2.409 and 2.428 ns (2.476
+  at code 11, 2.429 at code 10 before; both codes now 10).
 - Open: the budget needs about 3 times less; sizes alone cannot reach it, since the wiring of
   sb, sd, on/op and x1/x2 alone is about 53 fJ a strobe. It needs a shorter strobe buffer
   drawing (sb and sd run the cell's length) and fewer sd loads (the dummies' lump, the tail).
