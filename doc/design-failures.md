@@ -533,6 +533,10 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   build/h_sa/base's slice0_slow, same seeds): 0 search errors, ml_kick 22.09 and 21.82 mV
   (21.38, 21.80 before), vref_kick 4.31, 4.29 (4.22, 4.24), t_search 2.409 and 2.428 ns (2.476
   at code 11, 2.429 at code 10 before; both codes now 10).
+  Slice at fs, 2 samples (build/h_sa/slice2_fs): 0 search errors, ml_kick 24.36 and 24.10 mV,
+  vref_kick 3.83, 3.81 mV, t_search 1.869 and 1.932 ns (codes 10, 11).
+- Open: the fs ML kick, 24.4 mV against the 22.4 mV quoted for the old cell on the new rows;
+  the slice at typical, and offset and dynamic threshold with XMB2 back at 1.2/2.4, not rerun.
 - Open: the budget needs about 3 times less; sizes alone cannot reach it, since the wiring of
   sb, sd, on/op and x1/x2 alone is about 53 fJ a strobe. It needs a shorter strobe buffer
   drawing (sb and sd run the cell's length) and fewer sd loads (the dummies' lump, the tail).
