@@ -8,8 +8,8 @@ XMK ML kg VDD VDD sg13_lv_pmos w=0.15u l=0.50u ng=1 $ long L: under 1/5 stack at
 * STROBE BUFFER
 XMB1N sb STROBE VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ fan-out 3: light STROBE pin
 XMB1P sb STROBE VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ fan-out 3: light STROBE pin
-XMB2N sd sb VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ fires tail after isolation opens; at 0.6 the slow ML kick rose 21.8 to 26.7 mV
-XMB2P sd sb VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=1 $ fast sd edge: XMJN1 takes XMN1's sb edge back off ML in step
+XMB2N sd sb VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ fires tail after isolation opens
+XMB2P sd sb VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=1 $ drives tail, dummies, resets
 * INPUT ISOLATION: TRANSMISSION GATES
 XMI1 g1 STROBE ML VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ 1 um: at 2 um offset sigma rose to 14.7 mV at sf (scratch study)
 XMI2 g2 STROBE VREF VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ same as ML side: equal injection
@@ -29,15 +29,15 @@ XMT tail sd VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 $ wide: fast first integra
 XM1 x1 g1 tail VSS sg13_lv_nmos w=2.00u l=0.40u ng=1 $ 0.8 um2: offset sigma 9.7 mV at sf in CI 8f36341, drawn (limit 15)
 XM2 x2 g2 tail VSS sg13_lv_nmos w=2.00u l=0.40u ng=1 $ 0.8 um2: offset sigma 9.7 mV at sf in CI 8f36341, drawn (limit 15)
 * LATCH PAIRS
-XM3 on op x1 VSS sg13_lv_nmos w=1.00u l=0.20u ng=1 $ 1.0 um: on/op, x1/x2 lighter (6 fJ a strobe, schematic); offset sigma 11.5 mV at sf drawn
-XM4 op on x2 VSS sg13_lv_nmos w=1.00u l=0.20u ng=1 $ 1.0 um: on/op, x1/x2 lighter (6 fJ a strobe, schematic); offset sigma 11.5 mV at sf drawn
-XM5 on op VDD VDD sg13_lv_pmos w=1.00u l=0.20u ng=1 $ 1.0 um: on/op, x1/x2 lighter (6 fJ a strobe, schematic); offset sigma 11.5 mV at sf drawn
-XM6 op on VDD VDD sg13_lv_pmos w=1.00u l=0.20u ng=1 $ 1.0 um: on/op, x1/x2 lighter (6 fJ a strobe, schematic); offset sigma 11.5 mV at sf drawn
+XM3 on op x1 VSS sg13_lv_nmos w=1.60u l=0.20u ng=1 $ 0.32 um2: latch term 0.6x of first cut
+XM4 op on x2 VSS sg13_lv_nmos w=1.60u l=0.20u ng=1 $ 0.32 um2: latch term 0.6x of first cut
+XM5 on op VDD VDD sg13_lv_pmos w=1.60u l=0.20u ng=1 $ 0.32 um2: latch term 0.6x of first cut
+XM6 op on VDD VDD sg13_lv_pmos w=1.60u l=0.20u ng=1 $ 0.32 um2: latch term 0.6x of first cut
 * RESET WHILE STROBE LOW
-XMR1 on sd VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum: resets on in the 2.8 ns strobe low, the four 2 fJ a strobe less (schematic)
-XMR2 op sd VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum: resets op in the 2.8 ns strobe low, the four 2 fJ a strobe less (schematic)
-XMR3 x1 sd VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum: resets x1 in the 2.8 ns strobe low, the four 2 fJ a strobe less (schematic)
-XMR4 x2 sd VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum: resets x2 in the 2.8 ns strobe low, the four 2 fJ a strobe less (schematic)
+XMR1 on sd VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ reset in 2 ns, small load
+XMR2 op sd VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ reset in 2 ns, small load
+XMR3 x1 sd VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ clears x1 memory
+XMR4 x2 sd VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ clears x2 memory
 * NAND SR LATCH DRIVING MATCH
 XMS1 MATCH on VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ drives buf_1 plus 10 fF in 50 ps
 XMS2 MATCH qb VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ small: hold only

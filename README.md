@@ -54,7 +54,7 @@ Every figure in the table comes from the CI run of 2026-12-26 on a clean clone o
 | delay-line step ratio, max/min | <= 1.5 | 1.24 (typical), 1.30 (slow), 1.28 (fast), 1.34 (sf), 1.20 (fs) | `dline`, schematic |
 | delay-line code 15 | <= 1.4 ns | 1.14 (typical), 1.23 (slow), 1.19 (fast), 1.10 (sf), 1.26 (fs) | `dline`, schematic |
 | whole pattern at 300 MHz (stretch) | 0 errors | 0 at typical, code 10, clock to match 1.86 ns, 2.38 mW | `array300`, extracted rows |
-| drawn rows mlrow and mlrep and mlsa alone: kit DRC, LVS | 0 errors, match | 0 errors, match; rows 77.61 x 11.16 um (866.1 um2), camcell 2.67 x 11.16 um (29.8 um2), mlsa 28.49 x 10.84 um drawn in an 11.16 um pitch (308.8 um2); `signoff run signoff/mlrow.toml --only drc,lvs,pex` on the redrawn cell with the resized mlsa, not the CI run | `signoff/mlrow.toml`, drawn |
+| drawn rows mlrow and mlrep and mlsa alone: kit DRC, LVS | 0 errors, match | 0 errors, match; rows 77.59 x 11.16 um (865.9 um2), camcell 2.67 x 11.16 um (29.8 um2), mlsa 28.47 x 10.84 um drawn in an 11.16 um pitch (308.6 um2); `signoff run signoff/mlrow.toml --only drc,lvs,pex` on the redrawn cell, not the CI run | `signoff/mlrow.toml`, drawn |
 | LU.b and the space beside wide lines (own measure) | 0 | 0 on both rows and mlsa (TopMetal2 not drawn, so its rule is not judged); `make rules` on the redrawn cell | `make rules`, drawn |
 | model against transistors, search delay | <= 15 % | not built yet | `model` |
 

@@ -535,8 +535,10 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   at code 11, 2.429 at code 10 before; both codes now 10).
   Slice at fs, 2 samples (build/h_sa/slice2_fs): 0 search errors, ml_kick 24.36 and 24.10 mV,
   vref_kick 3.83, 3.81 mV, t_search 1.869 and 1.932 ns (codes 10, 11).
-- Open: the fs ML kick, 24.4 mV against the 22.4 mV quoted for the old cell on the new rows;
-  the slice at typical, and offset and dynamic threshold with XMB2 back at 1.2/2.4, not rerun.
+- Failed: the old cell at fs, same seeds (build/h_sa/base, slice0_fs sample 1): ml_kick 22.39 mV,
+  t_search 1.947 ns at code 11; attempt 3 raised the fs ML kick by about 2 mV. Fix: sizes
+  reverted to the old cell's; which of the resets or the latch pairs raised it is not yet known
+  (next: the kick proxy at fs with each alone, then the slice at fs).
 - Open: the budget needs about 3 times less; sizes alone cannot reach it, since the wiring of
   sb, sd, on/op and x1/x2 alone is about 53 fJ a strobe. It needs a shorter strobe buffer
   drawing (sb and sd run the cell's length) and fewer sd loads (the dummies' lump, the tail).
