@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reading only, and the first cut once more on
-its netlists and benches (C1 to C4). Each finding below is a failing case, with its fix and the
+its netlists and benches (C1 to C4), and the drawn row on its netlists, layout script and records
+(D1 to D4). Each finding below is a failing case, with its fix and the
 run that must show the fix. "Not built yet" means the run
 that covers the case does not exist yet and the case stands in ``signoff/pending``.
 
@@ -150,3 +151,42 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - medium
      - A fast-slope offset case, and the dynamic threshold stated per corner.
      - seen in the typical array run (match at 38 mV below VREF, mismatch at 72 mV below); the offset case is not built yet (``dynamic_threshold``)
+   * - D1
+     - Power over its limit on the drawn rows: 1.62 mW at typical against 1 mW, where the
+       schematic rows drew 0.876 mW. Each search line carried 57 fF of wire, each matchline
+       about 45 fF, STROBE was driven for a 0.47 pF guess, and the delay line's comparator drew
+       tail current through the whole high phase.
+     - high
+     - The cell drawn by placement with compare stacks at 0.40 um; the delay line's comparator
+       off while idle and after its trip; STROBE, PRE_B and LAT_B drivers and the search-line
+       driver sized for their loads; the bit-line precharge gated per column. The array prints
+       power by block group.
+     - array at typical in the CI run of 9f281b8 (extracted rows): 1.18 mW against 1.62, by block rows
+       0.653, sldrv 0.191, phase 0.159, dline 0.150; still over 1 mW after three recorded attempts
+       (``signoff/pending``: power); 0 errors at every corner, clock to match at most 2.53 ns (slow)
+   * - D2
+     - The layout script carried a channel router; the cell came out 4.28 x 11.93 um with 3.35 fF
+       of search-line wire a row, most of it coupling to q and qb.
+     - medium
+     - camcell and camcell_weak placed by hand with local wiring; SL on Metal4 and SLB on
+       Metal5 between a bit line and the storage nodes' Metal2, the matchline on Metal3.
+     - ``signoff/mlrow.toml`` in the CI run of 9f281b8: kit DRC 0 and LVS match for mlrow, mlrep and
+       mlsa, the row bench 0 errors at five corners, the layout fault caught; camcell 2.67 x
+       11.16 um (29.8 um2), search lines 1.37 and 1.33 fF a row, matchline 14.8 fF (extracted)
+   * - D3
+     - CI took 98 minutes on 8 cores (740 CPU-minutes); one CI ran past its two hours, and the two
+       configurations side by side put 13 runs on 8 cores.
+     - high
+     - VREF through 500 ohm (reset released at 15.3 ns instead of 48.8), calibration trials of
+       two cycles (15 cycles in all instead of 19), and the two configurations side by side with
+       their cores adding up to the machine's (the rows on one, the macro's benches on the rest).
+     - CI run of 9f281b8 on a clean clone: 88 minutes and 661 CPU-minutes on 8 cores (98 and 740
+       before); over the 60-minute and 450 CPU-minute aims, open (``ci_time``)
+   * - D4
+     - The kit's LVS deck was listed as at fault for counting the taps as devices; that is the
+       kit's convention for a labelled tap PCell, and the project compared an edited extraction.
+     - low
+     - The taps drawn as plain ties (the tap PCell's shapes without its label text), which the
+       deck joins to the substrate and wells as the schematics do.
+     - ``make lvs-kit`` on the redrawn rows (2026-12-26): mlrow and mlrep match, the deck's
+       extraction compared as it comes out

@@ -48,38 +48,66 @@ mlrep and mlsa alone (the cell that both rows place; the offset bench and the sl
 sense amplifiers use it) from their layout (`layout/mlrow.py`) with their wiring capacitance; the
 periphery, ctrl (Icarus through ngspice's d_cosim) and the delay-line bench are schematics.
 Every figure in the table comes from the CI run of 2026-12-26 on a clean clone of commit
-8f36341, except where a row says otherwise.
+9f281b8 (`.ci/run`, empty HOME), except where a row says otherwise.
 
 | figure | limit | result | bench, source |
 |---|---|---|---|
-| whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | 0 at typical, slow, fast, sf and fs; codes 10, 10, 10, 9, 10 | `array`, extracted rows |
-| clock to slowest match output | <= 3 ns | 1.90 (typical), 2.45 (slow), 1.73 (fast), 2.04 (sf), 1.96 (fs) | `array`, extracted rows |
-| supply power, 200 MHz, random keys | <= 1 mW at typical | **1.51 at typical, missed**; 1.19 (slow); by block at typical: rows 0.73, sldrv 0.44, phase 0.17, dline 0.15, pin buffers 0.01, wldrv and wrdrv 0.01 (runs build/v2t and build/v2s of 2026-12-26 on the resized periphery; CI of 8f36341: 1.62 typical, 1.27, 2.07, 1.30, 1.99) | `array`, extracted rows |
-| calibrated code under mismatch, 8 samples a corner | (3 to 12 aimed) | 9-10 (typical), 9-11 (slow), 9-10 (fast), 8-10 (sf), 9-10 (fs); no cal_fail in the 40 runs | `slice`, extracted rows |
-| matchline difference at the strobe, 8 mismatch samples a corner | >= 150 mV | at least 858 (typical), 489 (slow), 1208 (fast), 515 (sf), 1173 (fs) | `slice`, extracted rows |
-| slice decisions, kickback and search-line skew under mismatch | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 4.6 mV on VREF, 17.2 mV on a full-match matchline and 9.0 ps, in all 40 runs | `slice`, extracted rows |
-| the drawn row with the periphery after calibration: one-bit mismatch at each of 16 positions in both polarities, masked bits, full match | 0 errors | 0 at typical, slow, fast, sf and fs; codes 10, 10, 9, 8, 10; SIGNOFF PASS for `signoff/mlrow.toml` | `row`, extracted rows and mlsa |
-| search errors and cell flips under 100 mV ripple | 0 | 0 errors and 0 flips at typical, slow, fast, sf and fs; codes 9, 10, 9, 8, 10 | `ripple`, extracted rows |
+| whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | 0 at typical, slow, fast, sf and fs; codes 11, 12, 11, 11, 12 | `array`, extracted rows |
+| clock to slowest match output | <= 3 ns | 1.96 (typical), 2.53 (slow), 1.77 (fast), 2.12 (sf), 2.02 (fs) | `array`, extracted rows |
+| supply power, 200 MHz, random keys | <= 1 mW at typical | **1.18 at typical, missed**; 0.93 (slow), 1.49 (fast), 0.94 (sf), 1.45 (fs); by block below | `array`, extracted rows |
+| calibrated code under mismatch, 8 samples a corner | (3 to 12 aimed) | 11-13 (typical), 12-15 (slow), 11-12 (fast), 10-13 (sf), 11-13 (fs); no cal_fail in the 40 runs | `slice`, extracted rows |
+| matchline difference at the strobe, 8 mismatch samples a corner | >= 150 mV | at least 875 (typical), 530 (slow), 1239 (fast), 500 (sf), 1214 (fs) | `slice`, extracted rows |
+| slice decisions, kickback and search-line skew under mismatch | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 4.6 mV on VREF, 26.1 mV on a full-match matchline and 13.9 ps, in all 40 runs | `slice`, extracted rows |
+| the drawn row with the periphery after calibration: one-bit mismatch at each of 16 positions in both polarities, masked bits, full match | 0 errors | 0 at typical, slow, fast, sf and fs; codes 12, 13, 11, 11, 12; SIGNOFF PASS for `signoff/mlrow.toml` | `row`, extracted rows and mlsa |
+| search errors and cell flips under 100 mV ripple | 0 | 0 errors and 0 flips at typical, slow, fast, sf and fs; codes 11, 12, 11, 11, 12 | `ripple`, extracted rows |
 | sense-amplifier offset sigma, 40 samples | <= 15 mV | 8.2 (typical), 9.6 (slow), 6.5 (fast), 9.7 (sf), 6.4 (fs); means 0.05 to 0.97 mV | `offset`, extracted mlsa |
-| dynamic threshold (lower of data row and replica) | >= -150 mV | -2.8 (typical), +16.3 (slow), +3.4 (fast), +19.0 (sf), -11.4 (fs) | `dynamic`, extracted rows |
-| delay-line step ratio, max/min | <= 1.5 | 1.32 (typical), 1.37 (slow), 1.32 (fast), 1.38 (sf), 1.25 (fs) (`signoff sim` of the resized delay line, 2026-12-26) | `dline`, schematic |
-| delay-line code 15 | <= 1.4 ns | 1.12 (typical), 1.20 (slow), 1.16 (fast), 1.05 (sf), 1.25 (fs) (as above) | `dline`, schematic |
-| whole pattern at 300 MHz (stretch) | 0 errors | 0 at typical, code 10, clock to match 1.86 ns, 2.38 mW | `array300`, extracted rows |
-| drawn rows mlrow and mlrep and mlsa alone: kit DRC, LVS | 0 errors, match | 0 errors, match; rows 77.59 x 11.16 um (865.9 um2), camcell 2.67 x 11.16 um (29.8 um2), mlsa 28.47 x 10.84 um drawn in an 11.16 um pitch (308.6 um2); `signoff run signoff/mlrow.toml --only drc,lvs,pex` on the redrawn cell, not the CI run | `signoff/mlrow.toml`, drawn |
-| LU.b and the space beside wide lines (own measure) | 0 | 0 on both rows and mlsa (TopMetal2 not drawn, so its rule is not judged); `make rules` on the redrawn cell | `make rules`, drawn |
+| dynamic threshold (lower of data row and replica) | >= -150 mV | -5.9 (typical), +17.6 (slow), +13.9 (fast), +20.8 (sf), -2.3 (fs) | `dynamic`, extracted rows |
+| delay-line step ratio, max/min | <= 1.5 | 1.32 (typical), 1.37 (slow), 1.32 (fast), 1.38 (sf), 1.25 (fs) | `dline`, schematic |
+| delay-line code 15 | <= 1.4 ns | 1.12 (typical), 1.20 (slow), 1.16 (fast), 1.05 (sf), 1.25 (fs) | `dline`, schematic |
+| whole pattern at 300 MHz (stretch) | 0 errors | 0 at typical, code 11, clock to match 1.91 ns, 1.77 mW | `array300`, extracted rows |
+| drawn rows mlrow and mlrep and mlsa alone: kit DRC, LVS | 0 errors, match | 0 errors, match (signoff's Magic and netgen LVS); rows 77.59 x 11.16 um (865.9 um2), camcell 2.67 x 11.16 um (29.8 um2), mlsa 28.47 x 10.84 um in the 11.16 um pitch (308.6 um2) | `signoff/mlrow.toml`, drawn |
+| the kit's own KLayout LVS on both rows | match | mlrow and mlrep match, the deck's extraction compared as it comes out (`make lvs-kit`, 2026-12-26, on 9f281b8's layout) | `make lvs-kit`, drawn |
+| LU.b and the space beside wide lines (own measure) | 0 | 0 on both rows and mlsa (TopMetal2 not drawn, so its rule is not judged) | `make rules`, drawn |
 | model against transistors, search delay | <= 15 % | not built yet | `model` |
 
-The cell was then redrawn by placement (camcell 2.67 x 11.16 um against 4.28 x 11.93, compare
-stacks 0.40 um wide against 0.60): the bench rows above are of the old drawing until the next
-CI run. Extracted wiring of the redrawn row (signoff's Magic extraction, `signoff run
-signoff/mlrow.toml --only drc,lvs,pex`, fF; an inner column): matchline 14.8 (old 21.2), BL
-2.76 (5.3), BLB 2.75 (5.5), SL 1.37 on Metal4 (3.35), SLB 1.33 on Metal5 (3.38) a row; WL 18.1
-(21.5); the sense amplifier's on/op 6.6/6.8, x1/x2 4.2/4.0, g1/g2 5.0/4.9, as before. The
-sense amplifier's inputs pass through transmission gates (pmos on STROBE, nmos on its inverse),
-with half switches on both sides; its wiring is mirror-symmetric about the input pair,
-with on and op crossing over on the axis, so that the strobe's own nodes couple equally into
-both latch outputs (the first drawing read the matchline 46 mV high; see
-`doc/design-failures.md`).
+Supply power by block group at typical (the array bench feeds each group from the 1-ohm-fed
+supply through its own 0 V ammeter and prints each over the same window as the total; CI run of
+9f281b8, extracted rows). It is 5.9 pJ a search, 23 fJ a bit.
+
+| block group | mW |
+|---|---|
+| rows: cells, matchline precharge and keepers, 17 sense amplifiers | 0.653 |
+| search-line drivers and lines (sldrv) | 0.191 |
+| phase: PRE_B, LAT_B, EVAL_S, EVAL_W, STR_EN | 0.159 |
+| delay line and STROBE | 0.150 |
+| standard-cell buffers from ctrl | 0.013 |
+| word-line drivers, write drivers | 0.006, 0.006 |
+| total | 1.177 |
+
+The sense amplifiers take about 125 fJ a strobe each (0.43 mW with their matchline share; a
+scratch deck of the drawn mlsa, `doc/design-failures.md`), the matchlines about 0.2 mW. Three
+recorded attempts brought the total from 1.62 mW (CI of 8f36341) to 1.18: the cell drawn by
+placement (1.345 mW), then the periphery sized for its loads. The rest needs a sense amplifier
+drawn with less wiring on its strobe nodes, and then search lines that switch only on changed key
+bits; the row stays in `signoff/pending`.
+
+The cell is drawn by placement with local wiring (`layout/mlrow.py`, no router): camcell is
+2.67 x 11.16 um (29.8 um2, from 4.28 x 11.93), the row pitch being mlsa's 11.16 um frame, with
+compare stacks 0.40 um wide. Extracted wiring of the drawn row (signoff's Magic extraction,
+`signoff run signoff/mlrow.toml --only drc,lvs,pex`, fF, an inner column): SL 1.37 on Metal4
+(3.35 before), SLB 1.33 on Metal5 (3.38), BL 2.76 (5.3), BLB 2.75 (5.5) a row; WL 18.1 (21.5);
+matchline 14.8 on Metal3 (21.2); the sense amplifier's on/op 6.6/6.8, x1/x2 4.2/4.0, g1/g2
+5.0/4.9. The search lines lie between a bit line and the storage nodes' Metal2, about 0.03 fF
+from q and qb. The taps are drawn as plain ties, which the kit's LVS deck joins to the substrate
+and wells as the schematics do. The sense amplifier's inputs pass through transmission gates
+(pmos on STROBE, nmos on its inverse), with half switches on both sides; its wiring is
+mirror-symmetric about the input pair, with on and op crossing over on the axis.
+
+The lighter matchline raised the full-match matchline's kick across the strobe (at most 26.1 mV
+at fs against 17.2 mV in the CI run of 8f36341; limit 30), and the narrower stacks moved the
+calibrated code up by about two (12 to 15 at slow under mismatch, 9 to 11 before): every search
+still reads right and no run reports cal_fail, but the code now sits above the aimed 3 to 12 at
+slow (`calibration_range` in `signoff/pending`).
 
 The array bench takes its time reference from the clock source ahead of the bench's clock
 buffer, and reads a falling match output at 30 % and a rising one at 70 % of the supply, so
@@ -88,10 +116,10 @@ from the typical array run of an earlier CI run (commit f481267), on the schemat
 the old delay line; they are not redrawn yet. `doc/mlrow_layout.png` shows the end of the
 drawn row (bits 2 to 0) with the west end of the sense amplifier.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The CI run of 8f36341
-ended SIGNOFF PASS for `signoff/mlrow.toml` and SIGNOFF OPEN for `signoff/ottmatchline.toml`
-(exit 0): every row that fails is on the pending list (power, and the model, logic and flow rows
-whose parts are not built).
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The CI run of 9f281b8
+ended SIGNOFF PASS for `signoff/mlrow.toml` (with its planted layout fault caught) and SIGNOFF OPEN
+for `signoff/ottmatchline.toml` (exit 0): every row that fails is on the pending list (power, and
+the model, logic and flow rows whose parts are not built); its planted delay-line fault is caught.
 
 ## Running it
 
@@ -105,40 +133,33 @@ make test       # the tests: own tests, signoff run on every configuration, sign
 `.ci/run` installs what is missing from Debian's packages, checks for the tools, for a Python
 with KLayout's module (`PYTHON_EXE`) and for the kit, and runs `make test`. The own tests
 (`tests/run.tcl`) check that every bench deck drives each input of the macro and hold the search
-monitor of the array benches and ctrl's calibration to known answers; `tests/rules_test.py` holds the own layout-rule
-measure to 32 drawn cases and 7 refusals. Both print `N passed, N failed`. `make test` then
-measures LU.b and the wide-line space on both drawn rows (`make rules`) and runs `signoff run` on
-`signoff/mlrow.toml` (the drawn rows) and then on `signoff/ottmatchline.toml` (the macro's
-benches), each with `-j` set to the machine's cores (`CORES`, from `nproc` unless given), so that
-no more simulations run than there are cores.
-After sign-off, `make cpu-times` prints each simulation's CPU time and the sum for each bench.
+monitor of the array benches and ctrl's calibration (`tests/ctrl_cal_tb.sv`) to known answers;
+`tests/rules_test.py` holds the own layout-rule measure to 32 drawn cases and 7 refusals. Both
+print `N passed, N failed`. `make test` then measures LU.b and the wide-line space on both drawn
+rows (`make rules`) and runs `signoff run` on `signoff/mlrow.toml` (the drawn rows, on one core)
+and `signoff/ottmatchline.toml` (the macro's benches, on the other cores) side by side, so that
+no more simulations run than there are cores (`CORES`, from `nproc` unless given). After
+sign-off, `make cpu-times` prints each simulation's CPU time and the sum for each bench.
 
 Other targets: `make slice` (two mismatch samples) and `make ripple` at one corner
-(`CORNER=slow`); `make row`, the bench `row` of `signoff/mlrow.toml` at one corner; `make lvs-kit`, the
-kit's own KLayout LVS on both rows; `make mlrow-png`, the layout picture; `make plots` (needs
-matplotlib). The runs too long for CI are `make crossings`, `make drift`, `make replica-open`
-and `make slice-mc`; `RECORD=1` appends their result to `doc/runs.md`.
+(`CORNER=slow`); `make row`, the bench `row` of `signoff/mlrow.toml` at one corner; `make
+lvs-kit`, the kit's own KLayout LVS on both rows; `make mlrow-png`, the layout picture; `make
+plots` (needs matplotlib). The runs too long for CI are `make crossings`, `make drift`, `make
+replica-open` and `make slice-mc`; `RECORD=1` appends their result to `doc/runs.md`.
 
-The CI run of commit 8f36341 on a clean clone took 98 minutes of wall time on 8 cores (5897 s;
-ngspice's CPU-minutes: array 212 for five corners, array300 29, slice 301 for 40 runs, row 117
-for five corners, ripple 48, offset 24 for 200 runs, dline and its fault 10, dynamic under 1).
-That of 244ca56 took 123 minutes, and the project CI of the next submission ran past its
-7200 s. In 8f36341 the offset bench steps at 50 ps instead of 10, the macro decks run at a
-relative tolerance of 2e-3 with a 100 ps step bound where they have no mismatch, and `make test`
-signs off the two configurations side by side. Running side by side put 13 simulations on the
-8 cores for the row bench's first 24 minutes, and the runs that shared them took 50 to 70 % more
-CPU time (the typical slice samples 1 to 6 against 7 and 8), so the gain is smaller than the
-CPU cuts alone. Since b2d63fe `make test` signs off one configuration after another on all
-cores, the benches feed VREF through 500 ohm (reset releases at 15.3 ns instead of 48.8), and
-calibration takes 15 cycles instead of 19. The slice at typical (2 mismatch samples, `signoff
-sim -j 1`, before and after run side by side on a machine shared with other work) took 367 and
-322 s of ngspice analysis against 387 and 424 s before (689 against 811 s, 15 % less); the
-matchline difference and the kicks moved by 0.6 mV at most, and skew, code and decisions did not
-move (build/signoff/pair_after_slice_typ and pair_before_slice_typ, 2026-12-26). Load matters
-as much: the same two runs took 649 and 635 s, and 753 and 742 s, at other times of the day. The
-array at typical took 1996 s after the change, the row 846 s and the ripple 619 s, each alone.
-CI has not been rerun since. The specification aims at 30 minutes; the item stands in
-`signoff/pending` as `ci_time`.
+## CI time
+
+The CI run of 9f281b8 on a clean clone took 88 minutes of wall time on 8 cores (5300 s), with
+661 CPU-minutes of ngspice analysis: array 157 for five corners (33 at most a run), array300 29,
+slice 296 for 40 runs (9.0 at most), row 76 for five corners, ripple 63, offset 28 for 200 runs,
+dline and its fault 14, dynamic 1. The macro's benches ran on 7 cores for 87 minutes and the
+drawn rows' DRC, LVS and row bench on the eighth beside them. A 2-core machine would need about
+330 minutes, beyond CI's two hours. CI of 8f36341 took 98 minutes and 740 CPU-minutes with 13
+runs on 8 cores; since then the benches feed VREF through 500 ohm (reset released at 15.3 ns
+instead of 48.8) and calibration takes 15 cycles instead of 19, but the slice, the largest
+share, is as long as before (7.4 CPU-minutes a run). The specification aims at 30 minutes and
+the project at 60 minutes and 450 CPU-minutes; the item stands in `signoff/pending` as
+`ci_time`.
 
 ## Tools
 
@@ -173,23 +194,19 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 
 `signoff/pending` holds every open row with its reason; CI prints it after each run. In short:
 
-- Supply power: 1.51 mW at typical against 1 mW (`ottmatchline:spec:power`). The array bench
-  prints each supply group's share (`power_rows_mw`, `power_sldrv_mw`, ...; their sum equals
-  `power_mw`). The delay line's comparator is now off while idle and after its trip, and the
-  strobe, phase and bit-line precharge drivers are sized for measured loads (1.62 to 1.51 mW;
-  doc/design-failures.md, "Periphery resized: result"). Under 1 mW needs search lines that
-  switch only on changed key bits, or a lower matchline swing; phase (0.17) and the delay line
-  (0.15) are still over their 0.10 mW budgets.
-- The corner crossings (`make crossings`, 2026-12-26): all five calibrate without cal_fail and
-  read every search right, but the delay line's code 15 takes 1.496 ns at slow process, 1.32 V,
-  85 C against the own 1.4 ns (`corner_crossings`).
-- The kit's KLayout DRC deck misses part of LU.b and the space between two wide lines, its LVS
-  deck counts the tap cells as devices, and signoff's Magic extraction lumps a net's diffusion
-  onto a device whose source and drain are both on it; all three are `tool:` rows.
+- Supply power: 1.18 mW at typical against 1 mW after three recorded attempts
+  (`ottmatchline:spec:power`; by block above).
+- The calibrated code sits at 12 to 15 at slow under mismatch, above the aimed 3 to 12, since
+  the compare stacks are 0.40 um wide (`calibration_range`).
+- The corner crossings and `make drift` have not been rerun on the redrawn cell and resized
+  periphery; the last crossings run (before them) found the delay line's code 15 at 1.496 ns at
+  slow process, 1.32 V, 85 C against the own 1.4 ns (`corner_crossings`). The 100-sample
+  `make slice-mc` record is open (`slice_mc`).
 - CI takes longer than aimed at (`ci_time`).
+- The kit's KLayout DRC deck misses part of LU.b and the space between two wide lines, and
+  signoff's Magic extraction lumps a net's diffusion onto a device whose source and drain are
+  both on it; both are `tool:` rows.
 - The model, the logic bench in Icarus and Verilator, the reset test and the OpenROAD flow on
   ctrl, with their rows, the datasheet, the model and logic faults: not built yet.
-- The runs outside CI are recorded in `doc/runs.md`: the crossings above; replica-open passed
-  (cal_fail = 1) on the extracted data rows; drift (tt, 2 samples) and slice-mc (2 samples) ran
-  only before the drawn rows and the tracking delay line, and the 100-sample record is open
-  (`slice_mc`).
+- `doc/plots.py` labels the calibration searches A and B by turns, which is wrong once a trial
+  is redone; the plots are not redrawn yet.

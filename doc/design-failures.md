@@ -626,3 +626,43 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
 - Open: the budget needs about 3 times less; sizes alone cannot reach it, since the wiring of
   sb, sd, on/op and x1/x2 alone is about 53 fJ a strobe. It needs a shorter strobe buffer
   drawing (sb and sd run the cell's length) and fewer sd loads (the dummies' lump, the tail).
+
+## Power after the redrawn cell and the resized periphery
+
+- Failed: `power` is still over its limit (1 mW at typical) after three attempts, each measured
+  with the array bench at typical on the extracted rows.
+- Attempt 1 (an earlier session, scratch, not landed): the delay line's comparator off while
+  idle and the bit-line precharge on EVAL_W, 1.489 mW.
+- Attempt 2: the cell drawn by placement with compare stacks at 0.40 um (search lines 1.37 and
+  1.33 fF a row, matchline 14.8 fF), the periphery as before (run build/m_array_tt, 2026-12-26):
+  1.345 mW, 0 errors, code 10, clock to match 1.892 ns.
+- Attempt 3: with it the periphery sized for its loads (the sections above), the search-line
+  driver halved for the drawn load (78.5 against 92.8 fJ a search and column at typical in the
+  periphery block bench, rise 360 ps at slow) and the sense amplifier's strobe driver, resets and
+  latch pairs cut (run build/i_array_tt): 1.136 mW = rows 0.613, sldrv 0.190, phase 0.159, dline
+  0.150, pin buffers 0.013, wldrv 0.006, wrdrv 0.006; 0 errors, code 11, 1.973 ns; at slow
+  (build/i_array_ss) 0.897 mW, 2.525 ns. The amplifier's cuts raised the full-match matchline
+  kick (27.0 mV at fast against 30, slice with 2 samples) and went back, about 0.04 mW more:
+  1.177 mW in the CI run of 9f281b8 (rows 0.653, sldrv 0.191, phase 0.159, dline 0.150,
+  pin buffers 0.013, wldrv 0.006, wrdrv 0.006), 5.9 pJ a search, 23 fJ a bit.
+- Cause of what is left: the 17 sense amplifiers, strobed on every search, take about 125 fJ a
+  strobe drawn (0.43 mW with their matchline share), against a plan budget of 0.12 mW; about
+  53 fJ of it is the drawn wiring of sb, sd, on/op and x1/x2, so sizes alone cannot reach it.
+  The matchlines (about 46 fF each with their devices, all discharged on random keys) take about
+  0.2 mW and the search lines about 0.19 mW.
+- Fix: open (`ottmatchline:spec:power`): a shorter strobe-buffer drawing in mlsa with fewer loads
+  on sd, and then search lines that switch only on changed key bits.
+
+## The narrower compare stacks moved the calibrated code up
+
+- Failed: in the CI run of 9f281b8 the slice calibrated to codes 12 to 15 at slow under mismatch
+  (one of 8 samples at 15, from an earliest passing code of 14, so without cal_fail) and 11 to 13
+  at typical, against the aimed 3 to 12; the CI run of 8f36341 gave 9 to 11 at slow. Every search
+  read right at every corner.
+- Cause: the compare stacks went from 0.60 to 0.40 um for power, and the replica's weak stacks
+  with them (0.20 um at twice the length, two matchline drains a weak cell in the new drawing),
+  while the matchline's capacitance fell by less (the sense amplifier's input side and the
+  stacks' own diffusion stay), so the replica crosses VREF later; the delay line's steps are
+  unchanged.
+- Fix: open (`calibration_range`): a shorter delay step, or the replica's weak stacks retuned to
+  the narrower data stacks, checked with the slice under mismatch and `make crossings`.
