@@ -66,43 +66,39 @@ foreach {deck want message} {
         "exit $code, expected $want: $first"
 }
 
-# SEARCH MONITOR
-set bench [file join $build search_monitor_tb]
-lassign [run iverilog -g2012 -s search_monitor_tb -o $bench benches/search_monitor.sv tests/search_monitor_tb.sv] code output
-if {$code != 0} {
-    result "search_monitor compile" 0 $output
-} else {
-    foreach case {
-        known_delay late_then_early early_then_late entry0_later entry1_later
-        missing_edge edge_after_cycle unknown_output floating_output unwritten_entry
-    } {
-        lassign [run vvp -n $bench +case=$case] code output
-        set verdict [lsearch -inline -regexp [split $output \n] "^(PASS|FAIL) $case"]
-        set ok [expr {$code == 0 && [string match "PASS *" $verdict] && ![string match "*ERROR*" $output]}]
-        if {$verdict eq ""} { set verdict "no verdict printed (exit $code)" }
-        result "search_monitor $case" $ok $verdict
+# SELF-CHECKING VERILOG BENCHES
+# Each case prints one PASS or FAIL line of its own; a case without one, an ERROR or a non-zero
+# exit fails. A failing case's whole output is kept with its verdict.
+proc verilog_cases {name sources cases} {
+    global build
+    set bench [file join $build ${name}_tb]
+    lassign [run iverilog -g2012 -s ${name}_tb -o $bench {*}$sources] code output
+    if {$code != 0} {
+        result "$name compile" 0 $output
+        return
     }
-}
-
-# CALIBRATION OF ctrl
-# Each group prints one verdict over its calibrations against a behavioural replica (code,
-# cal_fail and cycles to cal_done, against the binary search that waits for both results).
-set bench [file join $build ctrl_cal_tb]
-lassign [run iverilog -g2012 -s ctrl_cal_tb -o $bench rtl/ctrl.sv tests/ctrl_cal_tb.sv] code output
-if {$code != 0} {
-    result "ctrl_cal compile" 0 $output
-} else {
-    foreach case {
-        earliest equal_halves open_replica one_stack_open confirm_fails random_tables forced_code
-        reset_during
-    } {
+    foreach case $cases {
         lassign [run vvp -n $bench +case=$case] code output
         set verdict [lsearch -inline -regexp [split $output \n] "^(PASS|FAIL) $case"]
         set ok [expr {$code == 0 && [string match "PASS *" $verdict] && ![string match "*ERROR*" $output]}]
         if {$verdict eq ""} { set verdict "no verdict printed (exit $code)" }
         if {!$ok} { append verdict "\n$output" }
-        result "ctrl_cal $case" $ok $verdict
+        result "$name $case" $ok $verdict
     }
+}
+
+# SEARCH MONITOR
+verilog_cases search_monitor {benches/search_monitor.sv tests/search_monitor_tb.sv} {
+    known_delay late_then_early early_then_late entry0_later entry1_later
+    missing_edge edge_after_cycle unknown_output floating_output unwritten_entry
+}
+
+# CALIBRATION OF ctrl
+# Each group prints one verdict over its calibrations against a behavioural replica (code,
+# cal_fail and cycles to cal_done, against the binary search that waits for both results).
+verilog_cases ctrl_cal {rtl/ctrl.sv tests/ctrl_cal_tb.sv} {
+    earliest equal_halves open_replica one_stack_open confirm_fails random_tables forced_code
+    reset_during
 }
 
 if {[llength $missed] > 0} { puts "known misses: [llength $missed]" }
