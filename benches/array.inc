@@ -19,6 +19,7 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 
 * WAVEFORMS FOR THE PLOTS (doc/plots.py)
 .save v(CLK) v(pwin) v(mark) i(Vdd_src) v(VREF) v(xcore.strobe) v(xcore.eval_s) v(xcore.eval_w) v(REP_MATCH)
+.save v(fin)
 .save i(Vi_rows) i(Vi_sldrv) i(Vi_wrdrv) i(Vi_wldrv) i(Vi_dline) i(Vi_phase) i(Vi_buf)
 .save v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(xcore.xrep.ml)
 .save v(xcore.xr0.ml) v(xcore.xr1.ml) v(xcore.xr2.ml) v(xcore.xr3.ml) v(xcore.xr4.ml) v(xcore.xr5.ml) v(xcore.xr6.ml) v(xcore.xr7.ml)
@@ -35,6 +36,9 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 
 .control
 set wr_singlescale
+* stop once the logic has printed its figures (fin rises 3 cycles after the last operation);
+* the .tran end above holds the longest calibration
+stop when v(fin) > 0.5
 run
 rusage time
 set filetype=binary

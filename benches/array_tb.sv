@@ -16,6 +16,7 @@ module array_tb #(
     input  logic       rep_match,
     input  logic [7:0] match_hi,
     input  logic [7:0] match_lo,
+    output logic       fin,       // high once the figures are printed: the deck stops there
     output logic [8:0] out8,      // pwin, mark, we_l, se_l, code, sel[16]
     output logic [7:0] out7, out6, out5, out4, out3, out2, out1, out0
 );
@@ -168,6 +169,8 @@ module array_tb #(
   int          op_index = 0;
   int          cycles_after_last = 0;
   logic        started = 1'b0, done = 1'b0;
+
+  initial fin = 1'b0;
   int          errors = 0, searches_wanted = 0;
   logic [15:0]     entries[ROWS];
   logic            search_next = 1'b0;
@@ -250,6 +253,7 @@ module array_tb #(
       $display("cal_fail = %0d", cal_fail);
       // forced: the strobe used this code throughout; cal_fail is then the replica's verdict on it
       if (FORCE_CODE >= 0) $display("forced_code = %0d", FORCE_CODE);
+      fin <= 1'b1;
     end
   end
 

@@ -24,10 +24,10 @@ proc subckt_ports {file top} {
 }
 
 # LOGIC OUTPUTS, IN THE ORDER OF array_tb's OUTPUT PORTS
-# pwin and mark are the bench's own markers; every other output drives the macro pin named by
-# macro_pin, and nothing else names a buffer's output.
+# fin, pwin and mark are the bench's own markers; every other output drives the macro pin named
+# by macro_pin, and nothing else names a buffer's output.
 proc logic_outputs {} {
-    set names [list pwin mark we se {*}[bus code 3 0] {*}[bus sel 16 0]]
+    set names [list fin pwin mark we se {*}[bus code 3 0] {*}[bus sel 16 0]]
     lappend names {*}[bus d 15 0] {*}[bus k 15 0] {*}[bus m 15 0]
     return $names
 }
@@ -107,7 +107,7 @@ proc harness {file top} {
     set ports [subckt_ports [file join $root spice $top.sp] $top]
     set matches [lsearch -all -inline -regexp $ports {^MATCH[0-9]+$}]
     set names [logic_outputs]
-    set pin_outputs [lrange $names 2 end]
+    set pin_outputs [lrange $names 3 end]
 
     # every input port of the assembly and the net that drives it
     set driven [dict create CLK CLK VREF VREF VSS 0]
@@ -168,6 +168,7 @@ proc harness {file top} {
     puts $out ""
     puts $out "* STANDARD-CELL BUFFERS FROM THE BRIDGES INTO THE MACRO"
     puts $out "* Those that drive the macro's pins draw from vdd through Vi_buf."
+    puts $out "Xbfin fin bridge_fin vddb 0 sg13g2_buf_1"
     puts $out "Xbpwin pwin bridge_pwin vddb 0 sg13g2_buf_1"
     puts $out "Xbmark mark bridge_mark vddb 0 sg13g2_buf_1"
     foreach n $pin_outputs {

@@ -23,6 +23,7 @@ Vdd_ramp vdd_trough 0 pwl(0 0 1n {vdd-0.05})
 Vdd_src vdd_src vdd_trough pulse(0 0.1 {ripple_start} 1n 1n 1.625n 5.25n)
 
 .save v(CLK)
+.save v(fin)
 .save v(xcore.xr0.xc0_q) v(xcore.xr0.xc1_q) v(xcore.xr0.xc2_q) v(xcore.xr0.xc3_q) v(xcore.xr0.xc4_q) v(xcore.xr0.xc5_q) v(xcore.xr0.xc6_q) v(xcore.xr0.xc7_q) v(xcore.xr0.xc8_q) v(xcore.xr0.xc9_q) v(xcore.xr0.xc10_q) v(xcore.xr0.xc11_q) v(xcore.xr0.xc12_q) v(xcore.xr0.xc13_q) v(xcore.xr0.xc14_q) v(xcore.xr0.xc15_q)
 .save v(xcore.xr1.xc0_q) v(xcore.xr1.xc1_q) v(xcore.xr1.xc2_q) v(xcore.xr1.xc3_q) v(xcore.xr1.xc4_q) v(xcore.xr1.xc5_q) v(xcore.xr1.xc6_q) v(xcore.xr1.xc7_q) v(xcore.xr1.xc8_q) v(xcore.xr1.xc9_q) v(xcore.xr1.xc10_q) v(xcore.xr1.xc11_q) v(xcore.xr1.xc12_q) v(xcore.xr1.xc13_q) v(xcore.xr1.xc14_q) v(xcore.xr1.xc15_q)
 .save v(xcore.xrep.xc0_q) v(xcore.xrep.xc1_q) v(xcore.xrep.xc2_q) v(xcore.xrep.xc3_q) v(xcore.xrep.xc4_q) v(xcore.xrep.xc5_q) v(xcore.xrep.xc6_q) v(xcore.xrep.xc7_q) v(xcore.xrep.xc8_q) v(xcore.xrep.xc9_q) v(xcore.xrep.xc10_q) v(xcore.xrep.xc11_q) v(xcore.xrep.xc12_q) v(xcore.xrep.xc13_q) v(xcore.xrep.xc14_q) v(xcore.xrep.xc15_q)
@@ -35,6 +36,9 @@ Vdd_src vdd_src vdd_trough pulse(0 0.1 {ripple_start} 1n 1n 1.625n 5.25n)
 .tran 20p {14n + 48*period} 0 100p
 
 .control
+* stop once the logic has printed its figures (fin rises 3 cycles after the last operation);
+* the .tran end above holds the longest calibration
+stop when v(fin) > 0.5
 run
 rusage time
 let half = supply/2

@@ -21,6 +21,7 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 .csparam supply={vdd}
 
 .save v(VREF) v(xcore.strobe) v(xcore.eval_s) v(xcore.sl0) v(xcore.slb0) v(MATCH0) v(MATCH1)
+.save v(fin)
 .save v(xcore.xr0.ml) v(xcore.xr1.ml) v(xcore.xrep.ml) v(REP_MATCH)
 * reset until the edge at 14 ns, calibration 15 cycles (19 at most, with every trial redone), 48 operations,
 * the check 2.5 cycles later
@@ -31,6 +32,9 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 .tran 20p {14n + 71*period} 0 100p
 
 .control
+* stop once the logic has printed its figures (fin rises 3 cycles after the last operation);
+* the .tran end above holds the longest calibration
+stop when v(fin) > 0.5
 run
 rusage time
 .endc

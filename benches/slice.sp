@@ -17,6 +17,7 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 .csparam supply={vdd}
 
 .save v(mark) v(VREF) v(xcore.strobe) v(xcore.eval_s) v(xcore.sl15) v(xcore.slb15)
+.save v(fin)
 .save v(xcore.xr0.ml) v(xcore.xr1.ml)
 * reset until the edge at 14 ns, calibration 15 cycles (19 at most, with every trial redone), 6 operations,
 * the check 2.5 cycles later
@@ -28,6 +29,9 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 .tran 20p {14n + 28*period} 0 40p
 
 .control
+* stop once the logic has printed its figures (fin rises 3 cycles after the last operation);
+* the .tran end above holds the longest calibration
+stop when v(fin) > 0.5
 run
 rusage time
 let half = supply/2

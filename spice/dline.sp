@@ -22,6 +22,11 @@ XMPT2 x1 cb2 c2 VDD sg13_lv_pmos w=4.00u l=0.13u ng=4 $ weight 4: 4 unit fingers
 XMC2 VSS c2 VSS VSS sg13_lv_nmos w=3.20u l=0.70u ng=4 $ weight 4: 4 unit fingers
 XMPT3 x1 cb3 c3 VDD sg13_lv_pmos w=8.00u l=0.13u ng=8 $ weight 8: 8 unit fingers
 XMC3 VSS c3 VSS VSS sg13_lv_nmos w=6.40u l=0.70u ng=8 $ weight 8: 8 unit fingers
+* FIXED LOAD: TWO UNITS ALWAYS SWITCHED IN
+* Code 0 starts two steps later, so that the calibrated code sits lower in the range; the base
+* is built as the units are, so that it scales with the steps over the corners.
+XMPTB x1 VSS cbs VDD sg13_lv_pmos w=2.00u l=0.13u ng=2 $ two unit switches held on: 3 units put code 15 at 1.45 ns at fs
+XMCBS VSS cbs VSS VSS sg13_lv_nmos w=1.60u l=0.70u ng=2 $ two unit loads: calibrated code 12-15 at slow moved to 9-10
 * COMPARATOR OF x1 WITH VREF: x1 FALLS BY THE MATCHLINE'S OWN SWING, VDD - VREF
 * The mirror's output is x2 itself, the NAND's 9 um input: no small high-gain node between
 * the pair and the NAND (see doc/design-failures.md, "A delay line that tracks the matchline swing").

@@ -664,5 +664,15 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   while the matchline's capacitance fell by less (the sense amplifier's input side and the
   stacks' own diffusion stay), so the replica crosses VREF later; the delay line's steps are
   unchanged.
-- Fix: open (`calibration_range`): a shorter delay step, or the replica's weak stacks retuned to
-  the narrower data stacks, checked with the slice under mismatch and `make crossings`.
+- Fix: a fixed load of two delay units on the delay line's starved node, built and switched as
+  the code's units are, so that code 0 starts two steps later and the fixed part scales with the
+  steps over the corners (spice/dline.sp, XMPTB/XMCBS). Delay-line bench (schematic, 2026-12-26,
+  build/x_d2): step ratio 1.27, 1.36, 1.26, 1.36, 1.27 and code 15 at 1.228, 1.306, 1.285,
+  1.146, 1.382 ns at typical, slow, fast, sf, fs (limits 1.5 and 1.4). Slice with 2 mismatch
+  samples on the extracted rows: codes 9 and 10 at slow (ml_diff 567 and 622 mV, clock to match
+  2.52 and 2.57 ns, ML kick 22.7 mV), 9 and 9 at fs (ml_diff 1247 mV, ML kick 22.9 and 24.9 mV),
+  0 search errors, no cal_fail. Tried and dropped, delay-line bench only: three units put code
+  15 at 1.445 ns at fs; eight units with the units cut to 0.75 of their capacitance put it at
+  1.487 ns at fs and the step ratio at 1.47 at sf, since the fixed part grew faster than its
+  share. At fs the range ends 18 ps inside its 1.4 ns, so the fixed part can't grow further
+  without a change elsewhere (the replica's weakness or the steps' spread over corners).
