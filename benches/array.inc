@@ -22,6 +22,7 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 .save v(fin)
 .save i(Vi_rows) i(Vi_sldrv) i(Vi_wrdrv) i(Vi_wldrv) i(Vi_dline) i(Vi_phase) i(Vi_buf)
 .save v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(xcore.xrep.ml)
+.save v(xcore.sl15) v(xcore.sl14)
 .save v(xcore.xr0.ml) v(xcore.xr1.ml) v(xcore.xr2.ml) v(xcore.xr3.ml) v(xcore.xr4.ml) v(xcore.xr5.ml) v(xcore.xr6.ml) v(xcore.xr7.ml)
 .save v(xcore.xr8.ml) v(xcore.xr9.ml) v(xcore.xr10.ml) v(xcore.xr11.ml) v(xcore.xr12.ml) v(xcore.xr13.ml) v(xcore.xr14.ml) v(xcore.xr15.ml)
 .save v(MATCH0) v(MATCH1) v(MATCH2) v(MATCH3) v(MATCH4) v(MATCH5) v(MATCH6) v(MATCH7)

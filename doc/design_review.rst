@@ -113,10 +113,11 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - ``cal_fail`` is set when the earliest passing code is 15; range checked at that crossing.
      - ``make crossings`` with the old delay line: at ss, 1.32 V, 85 C, VREF 0.76 V the calibration
        saturated and reported cal_fail, as the case foresaw. The delay line now compares its own
-       swing with VREF: the slice at that crossing calibrated to code 11 without cal_fail (schematic
-       rows, one run by hand), and on the extracted rows the corners calibrate to codes 9 to 12,
-       with 16 mismatch samples at fast and fs at 10 to 12 and no cal_fail (trial runs of
-       2026-12-25). The five crossings on the extracted rows are not rerun yet (``corner_crossings``)
+       swing with VREF. ``make crossings`` on the redrawn cell and extracted rows (``doc/runs.md``,
+       2026-12-26 15:18, commit 576e729): the five crossings calibrate to codes 7 to 12 with no
+       cal_fail and 0 search errors, the S4 case at code 11 with 1292 mV of matchline difference;
+       there the delay line's code 15 takes 1.646 ns, over the own 1.4 ns, so the range's top
+       stays open (``corner_crossings``)
    * - S5
      - No bench holds the extracted row to the function, delay and 300 MHz limits.
      - high

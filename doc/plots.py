@@ -80,6 +80,20 @@ def main():
         bits = [sample(time, waves[f"v(code{b})"], t) > half for b in range(4)]
         return sum(int(bit) << b for b, bit in enumerate(bits))
 
+    # ctrl's keys: A 0xC000 (bit 15 through SL), B 0x0000 (bit 14 through SLB), the full match
+    # 0x4000 (SL14 high); a redone trial repeats A, so the kind is read from the search lines
+    def search_kind(t):
+        keep = window(time, t, 0.4 * period)
+        sl15 = np.max(waves["v(xcore.sl15)"][keep]) > half
+        sl14 = np.max(waves["v(xcore.sl14)"][keep]) > half
+        if sl15 and sl14:
+            return "A, bit 15"
+        if not sl15 and not sl14:
+            return "B, bit 14"
+        if sl14:
+            return "match"
+        raise SystemExit(f"plots: search at {t * 1e9:.2f} ns has a key that ctrl never sends")
+
     # CALIBRATION: REPLICA MATCHLINE FOR EACH TRIAL, BETWEEN THE REPLICA WRITE AND THE FIRST USER WRITE
     calibration = [t for t in searches if writes[0] < t < writes[1]]
     span = 0.6 * period
@@ -91,8 +105,9 @@ def main():
         keep = window(time, edge, span)
         code = code_at(edge + 0.2 * period)
         codes.append(code)
-        kind = ["bit 15", "bit 14"][number % 2] if number < len(calibration) - 3 else \
-            ["confirm 15", "confirm 14", "confirm match"][number - len(calibration) + 3]
+        kind = search_kind(t)
+        if number >= len(calibration) - 3:
+            kind = f"confirm {kind}"
         axis.plot((time[keep] - edge) * 1e9, waves["v(xcore.xrep.ml)"][keep], color=colour,
                   label=f"code {code}, {kind}")
         strobes = rising_edges(time[keep], waves["v(xcore.strobe)"][keep], half)

@@ -458,6 +458,12 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   1.32 V with VREF 0.76 V that swing is 0.56 V, and slow hot transistors stretch each step.
 - Fix: open (`corner_crossings`): a shorter step at the high supply, or the range's top checked
   against the high phase at that crossing.
+- Rerun on the redrawn cell with the delay line's two fixed units (`make crossings`, doc/runs.md,
+  2026-12-26 15:18, commit 576e729): the five crossings calibrate to codes 7 to 12 with no
+  cal_fail, 0 search errors and at least 601 mV of matchline difference, but at ss, 1.32 V, 85 C
+  code 15 takes 1.646 ns, so OUT is not high by the delay-line bench's window and the bench
+  gives no step ratio. The fixed units cost 150 ps there; the calibration used code 11
+  (1.353 ns). Still open.
 
 ## The kit's LVS deck read the taps as devices
 
@@ -676,3 +682,28 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   1.487 ns at fs and the step ratio at 1.47 at sf, since the fixed part grew faster than its
   share. At fs the range ends 18 ps inside its 1.4 ns, so the fixed part can't grow further
   without a change elsewhere (the replica's weakness or the steps' spread over corners).
+
+## CI time after the two-cycle calibration
+
+- Failed: CI of 9f281b8 took 88 minutes and 661 CPU-minutes on 8 cores, against the project's 60
+  minutes and 450 CPU-minutes; the slice alone took 296 (40 runs).
+- Cause, measured on a typical slice run with `rusage all` (build/exp/s100_tt, 2026-12-26): 377
+  of its 420 s of analysis are device evaluation (matrix load), about 21 ms an iteration for
+  about 3,050 transistors: 3 rows of 213 (the extraction splits fingers), 14 stand-in sense
+  amplifiers of 53 (33 in the schematic: fingers and the pair's dummies), 16 sldrv of 36, 16
+  wrdrv of 33, 16 colload, phase, dline, wldrv and about 75 kit buffers. Factor and solve take
+  6 %. The 4 ns of supply ramp with a pwl corner every 20 ps take 2,151 iterations and 91 s
+  (build/exp/sst), a fifth of the run; the 40 ps step bound sets little of the step: at
+  100 ps the run took 11 % fewer iterations (17,753 against 19,869).
+- Attempt 1: the decks stop once the logic has printed its figures (the bench logic raises fin
+  three cycles after the last operation; `stop when v(fin) > 0.5`), so the calibration's
+  allowance of four redone trials is no longer simulated when it is not used. Typical slice,
+  2 samples, same seeds (build/exp/c40 against cfin): 18,315 and 17,841 iterations against
+  20,058 and 20,057 (9 and 11 % fewer), every figure equal to the last printed digit.
+- Attempt 2, not taken: the slice at the array's 100 ps step bound saved 11 % of its iterations,
+  but both samples calibrated one code higher and one redid a trial (build/exp/s100_tt against
+  s40_tt); a decision at the calibration's boundary moves with any numerical change (adding the
+  fin buffer moved a sample's trial too), and the 40 runs would carry the risk of the Newton
+  runaway that set the bound, for about 4 minutes of wall time.
+- Open (`ci_time`): the supply ramp's held step (a fifth of each slice run), which needs a
+  defined power-up state of the latches rather than a small step through their metastable start.

@@ -124,3 +124,36 @@ Figures below come from the schematics unless a record says otherwise (each reco
 | x_ff_hot_wcs | ff 1.32 V 85 C VREF 0.76 res/cap wcs/wcs | 9 | 0 | 0 | 0 | 1215.8 | 1.596 | 0.273 to 1.190 | 1.27 | PASS |
 - signoff sim exited with 1
 
+## 2026-12-26 15:18 UTC: make crossings (design review S4)
+
+- Command: `signoff sim -j 5 --samples 0 --out build/runs/crossings runs/crossings.toml slice dline --corner x_ss_hv_cold,x_ss_hv_hot,x_ff_lv_hot,x_ss_cold_bcs,x_ff_hot_wcs`
+- Commit at the start: 576e729
+- Corner(s): x_ss_hv_cold, x_ss_hv_hot, x_ff_lv_hot, x_ss_cold_bcs, x_ff_hot_wcs
+- Netlists, as signoff sim said: Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_1, sg13g2_buf_2, phase, dline and 4 more; runs in build/runs/crossings/spec
+- Verdict: **FAIL (x_ss_hv_hot)**
+
+| corner | where | cal_code | cal_fail | search_errors | errors | ml_diff_mv | t_search_ns | dline range ns | step ratio | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| x_ss_hv_cold | ss 1.32 V 0 C VREF 0.76 res/cap typ/typ | 12 | 0 | 0 | 0 | 1270.9 | 2.355 | 0.516 to 1.348 | 1.26 | PASS |
+| x_ss_hv_hot | ss 1.32 V 85 C VREF 0.76 res/cap typ/typ | 11 | 0 | 0 | 0 | 1291.9 | 2.525 | - | - | FAIL: dline: 2 measures failed |
+| x_ff_lv_hot | ff 1.08 V 85 C VREF 0.84 res/cap typ/typ | 7 | 0 | 0 | 0 | 601.0 | 1.663 | 0.365 to 1.034 | 1.48 | PASS |
+| x_ss_cold_bcs | ss 1.08 V 0 C VREF 0.84 res/cap bcs/bcs | 10 | 0 | 0 | 0 | 625.8 | 2.500 | 0.515 to 1.304 | 1.35 | PASS |
+| x_ff_hot_wcs | ff 1.32 V 85 C VREF 0.76 res/cap wcs/wcs | 9 | 0 | 0 | 0 | 1246.6 | 1.748 | 0.384 to 1.287 | 1.29 | PASS |
+- signoff sim exited with 1
+- x_ss_hv_hot, read from its dline run.log: code 15 takes 1.646 ns (1.648 from rest), so OUT was still at 0.679 V when the bench's window for a high OUT opens (2.3 ns, 1.8 ns after IN), and the bench printed meas_failures = 2 instead of the step ratio and range; codes 0 to 14 take 0.546 to 1.569 ns. The slice there calibrated to code 11 (1.353 ns).
+
+## 2026-12-26 16:05 UTC: make drift (design review S1, R7)
+
+- Command: `python3 runs/drift.py --samples 2 --process ff; signoff sim -j 4 --samples 2 --out build/runs/drift/ff/calibrate runs/drift.toml slice --corner drift_ff_cold_low,drift_ff_hot_high; signoff sim -j 4 --samples 2 --out build/runs/drift/ff/drift_ff_cold_low_to_drift_ff_hot_high_code6 -D force_code=6 runs/drift.toml drift --corner drift_ff_hot_high; signoff sim -j 4 --samples 2 --out build/runs/drift/ff/drift_ff_cold_low_to_drift_ff_hot_high_code7 -D force_code=7 runs/drift.toml drift --corner drift_ff_hot_high; signoff sim -j 4 --samples 2 --out build/runs/drift/ff/drift_ff_hot_high_to_drift_ff_cold_low_code8 -D force_code=8 runs/drift.toml drift --corner drift_ff_cold_low`
+- Commit at the start: 576e729 with uncommitted changes (diff sha1 cc6344c3d9) to doc/design-failures.md, doc/design_review.rst, doc/runs.md, signoff/pending; at the end: 576e729 with uncommitted changes (diff sha1 77b8339de9) to benches/array.inc, doc/design-failures.md, doc/design_review.rst, doc/plots.py, doc/runs.md, signoff/pending (the tree changed during the runs)
+- Corner(s): drift_ff_cold_low, drift_ff_hot_high
+- Netlists, as signoff sim said: Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_1, sg13g2_buf_2, phase, dline and 4 more; runs in build/runs/drift/ff/drift_ff_hot_high_to_drift_ff_cold_low_code8/spec
+- Verdict: **PASS**
+
+| process | calibrated at (A) | searched at (B) | sample | forced code | search_errors | B cal_fail | ml_diff_mv | t_search_ns | seed | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff | drift_ff_cold_low (cal_fail 0) | drift_ff_hot_high | 1 | 7 | 0 | 0 | 1168.7 | 1.647 | 1 | PASS |
+| ff | drift_ff_cold_low (cal_fail 0) | drift_ff_hot_high | 2 | 6 | 0 | 1 | 1143.7 | 1.560 | 2 | PASS |
+| ff | drift_ff_hot_high (cal_fail 0) | drift_ff_cold_low | 1 | 8 | 0 | 0 | 589.8 | 1.613 | 1 | PASS |
+| ff | drift_ff_hot_high (cal_fail 0) | drift_ff_cold_low | 2 | 8 | 0 | 0 | 637.4 | 1.610 | 2 | PASS |
+
