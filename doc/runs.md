@@ -157,3 +157,22 @@ Figures below come from the schematics unless a record says otherwise (each reco
 | ff | drift_ff_hot_high (cal_fail 0) | drift_ff_cold_low | 1 | 8 | 0 | 0 | 589.8 | 1.613 | 1 | PASS |
 | ff | drift_ff_hot_high (cal_fail 0) | drift_ff_cold_low | 2 | 8 | 0 | 0 | 637.4 | 1.610 | 2 | PASS |
 
+## 2026-12-26 16:24 UTC: make drift (design review S1, R7)
+
+- Command: `python3 runs/drift.py --samples 2 --process ss,ff; signoff sim -j 7 --samples 2 --out build/runs/drift/ss/calibrate runs/drift.toml slice --corner drift_ss_cold_low,drift_ss_hot_high; signoff sim -j 7 --samples 2 --out build/runs/drift/ss/drift_ss_cold_low_to_drift_ss_hot_high_code9 -D force_code=9 runs/drift.toml drift --corner drift_ss_hot_high; signoff sim -j 7 --samples 2 --out build/runs/drift/ss/drift_ss_cold_low_to_drift_ss_hot_high_code10 -D force_code=10 runs/drift.toml drift --corner drift_ss_hot_high; signoff sim -j 7 --samples 2 --out build/runs/drift/ss/drift_ss_hot_high_to_drift_ss_cold_low_code10 -D force_code=10 runs/drift.toml drift --corner drift_ss_cold_low; signoff sim -j 7 --samples 2 --out build/runs/drift/ss/drift_ss_hot_high_to_drift_ss_cold_low_code11 -D force_code=11 runs/drift.toml drift --corner drift_ss_cold_low; signoff sim -j 7 --samples 2 --out build/runs/drift/ff/calibrate runs/drift.toml slice --corner drift_ff_cold_low,drift_ff_hot_high; signoff sim -j 7 --samples 2 --out build/runs/drift/ff/drift_ff_cold_low_to_drift_ff_hot_high_code6 -D force_code=6 runs/drift.toml drift --corner drift_ff_hot_high; signoff sim -j 7 --samples 2 --out build/runs/drift/ff/drift_ff_cold_low_to_drift_ff_hot_high_code7 -D force_code=7 runs/drift.toml drift --corner drift_ff_hot_high; signoff sim -j 7 --samples 2 --out build/runs/drift/ff/drift_ff_hot_high_to_drift_ff_cold_low_code8 -D force_code=8 runs/drift.toml drift --corner drift_ff_cold_low`
+- Commit at the start: 576e729 with uncommitted changes (diff sha1 aee0b34043) to doc/runs.md; at the end: 840b92a (the tree changed during the runs)
+- Corner(s): drift_ss_cold_low, drift_ss_hot_high, drift_ff_cold_low, drift_ff_hot_high
+- Netlists, as signoff sim said: Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_1, sg13g2_buf_2, phase, dline and 4 more; runs in build/runs/drift/ff/drift_ff_hot_high_to_drift_ff_cold_low_code8/spec
+- Verdict: **PASS**
+
+| process | calibrated at (A) | searched at (B) | sample | forced code | search_errors | B cal_fail | ml_diff_mv | t_search_ns | seed | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | drift_ss_cold_low (cal_fail 0) | drift_ss_hot_high | 1 | 10 | 0 | 0 | 1255.7 | 2.507 | 1 | PASS |
+| ss | drift_ss_cold_low (cal_fail 0) | drift_ss_hot_high | 2 | 9 | 0 | 1 | 1250.8 | 2.419 | 2 | PASS |
+| ss | drift_ss_hot_high (cal_fail 0) | drift_ss_cold_low | 1 | 10 | 0 | 0 | 576.8 | 2.574 | 1 | PASS |
+| ss | drift_ss_hot_high (cal_fail 0) | drift_ss_cold_low | 2 | 11 | 0 | 0 | 680.5 | 2.597 | 2 | PASS |
+| ff | drift_ff_cold_low (cal_fail 0) | drift_ff_hot_high | 1 | 7 | 0 | 0 | 1168.7 | 1.647 | 1 | PASS |
+| ff | drift_ff_cold_low (cal_fail 0) | drift_ff_hot_high | 2 | 6 | 0 | 1 | 1143.7 | 1.560 | 2 | PASS |
+| ff | drift_ff_hot_high (cal_fail 0) | drift_ff_cold_low | 1 | 8 | 0 | 0 | 589.8 | 1.613 | 1 | PASS |
+| ff | drift_ff_hot_high (cal_fail 0) | drift_ff_cold_low | 2 | 8 | 0 | 0 | 637.4 | 1.610 | 2 | PASS |
+
