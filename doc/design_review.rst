@@ -77,7 +77,7 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - Binary-weighted starving currents gave steps from 17 to 275 ps.
      - high
      - Fixed long-L starving devices and a binary-weighted switched load.
-     - dline at five corners: step ratio 1.15 to 1.23; calibrated code in the array 11 (typical), 10 (slow), 15 (fast), 8 (sf), 15 (fs), so the 3 to 12 aim is missed at fast and fs
+     - dline at five corners: step ratio 1.15 to 1.23; calibrated code in the array 11 (typical), 10 (slow), 15 (fast), 8 (sf), 15 (fs), so the 3 to 12 aim was missed at fast and fs. With the delay line that tracks the matchline swing and two fixed units, CI run of 42891ec: step ratio 1.26 to 1.36, code 15 at most 1.38 ns (fs); code 9, 9, 9, 8, 9 in the array and 8 to 11 in the slice's 40 mismatch runs, no cal_fail
    * - R12
      - Sense-amplifier kickback of eight times its budget.
      - high
@@ -91,7 +91,13 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - A slice run calibrating at one end of supply and temperature and searching at the other.
      - ``make drift`` at tt with 2 mismatch samples: calibrated at 1.08 V, 0 C, VREF 0.84 V (codes 8
        and 7) and searched at 1.32 V, 85 C, VREF 0.76 V with the code forced, and the reverse (code
-       15): 0 search errors, matchline difference at least 775 mV (``doc/runs.md``); ss and ff not run
+       15): 0 search errors, matchline difference at least 775 mV (``doc/runs.md``, 2026-12-25, on
+       the schematic rows). On the extracted rows with the redrawn cell (commit 576e729,
+       2026-12-26), 2 samples a direction: ss 0 search errors at codes 9 to 11, matchline
+       difference at least 577 mV; ff 0 search errors at codes 6 to 8, at least 590 mV. Where the
+       replica, searched at the hot high end with a code from the cold low end, read its own
+       verdict as failed (one sample each at ss and ff), the data rows still decided right with
+       1144 and 1251 mV of difference
    * - S2
      - With the search-line device next to the matchline, a full unmasked match after writing
        the complement shares discharged internal nodes onto the matchline.
@@ -182,7 +188,9 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
        two cycles (15 cycles in all instead of 19), and the two configurations side by side with
        their cores adding up to the machine's (the rows on one, the macro's benches on the rest).
      - CI run of 9f281b8 on a clean clone: 88 minutes and 661 CPU-minutes on 8 cores (98 and 740
-       before); over the 60-minute and 450 CPU-minute aims, open (``ci_time``)
+       before); with the decks stopping once the figures are printed, CI run of 42891ec: 77
+       minutes and 583 CPU-minutes; over the 60-minute and 450 CPU-minute aims, open
+       (``ci_time``)
    * - D4
      - The kit's LVS deck was listed as at fault for counting the taps as devices; that is the
        kit's convention for a labelled tap PCell, and the project compared an edited extraction.

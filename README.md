@@ -48,38 +48,39 @@ mlrep and mlsa alone (the cell that both rows place; the offset bench and the sl
 sense amplifiers use it) from their layout (`layout/mlrow.py`) with their wiring capacitance; the
 periphery, ctrl (Icarus through ngspice's d_cosim) and the delay-line bench are schematics.
 Every figure in the table comes from the CI run of 2026-12-26 on a clean clone of commit
-9f281b8 (`.ci/run`, empty HOME), except where a row says otherwise.
+42891ec (`.ci/run`, empty HOME), except where a row says otherwise.
 
 | figure | limit | result | bench, source |
 |---|---|---|---|
-| whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | 0 at typical, slow, fast, sf and fs; codes 11, 12, 11, 11, 12 | `array`, extracted rows |
-| clock to slowest match output | <= 3 ns | 1.96 (typical), 2.53 (slow), 1.77 (fast), 2.12 (sf), 2.02 (fs) | `array`, extracted rows |
+| whole-macro function (calibration, 18 writes, 53 searches) | 0 errors | 0 at typical, slow, fast, sf and fs; codes 9, 9, 9, 8, 9 | `array`, extracted rows |
+| clock to slowest match output | <= 3 ns | 1.97 (typical), 2.49 (slow), 1.78 (fast), 2.05 (sf), 1.97 (fs) | `array`, extracted rows |
 | supply power, 200 MHz, random keys | <= 1 mW at typical | **1.18 at typical, missed**; 0.93 (slow), 1.49 (fast), 0.94 (sf), 1.45 (fs); by block below | `array`, extracted rows |
-| calibrated code under mismatch, 8 samples a corner | (3 to 12 aimed) | 11-13 (typical), 12-15 (slow), 11-12 (fast), 10-13 (sf), 11-13 (fs); no cal_fail in the 40 runs | `slice`, extracted rows |
-| matchline difference at the strobe, 8 mismatch samples a corner | >= 150 mV | at least 875 (typical), 530 (slow), 1239 (fast), 500 (sf), 1214 (fs) | `slice`, extracted rows |
-| slice decisions, kickback and search-line skew under mismatch | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 4.6 mV on VREF, 26.1 mV on a full-match matchline and 13.9 ps, in all 40 runs | `slice`, extracted rows |
-| the drawn row with the periphery after calibration: one-bit mismatch at each of 16 positions in both polarities, masked bits, full match | 0 errors | 0 at typical, slow, fast, sf and fs; codes 12, 13, 11, 11, 12; SIGNOFF PASS for `signoff/mlrow.toml` | `row`, extracted rows and mlsa |
-| search errors and cell flips under 100 mV ripple | 0 | 0 errors and 0 flips at typical, slow, fast, sf and fs; codes 11, 12, 11, 11, 12 | `ripple`, extracted rows |
+| calibrated code under mismatch, 8 samples a corner | (3 to 12 aimed) | 8-10 (typical), 9-11 (slow), 8-9 (fast), 8-9 (sf), 9-10 (fs); no cal_fail in the 40 runs | `slice`, extracted rows |
+| matchline difference at the strobe, 8 mismatch samples a corner | >= 150 mV | at least 889 (typical), 559 (slow), 1209 (fast), 533 (sf), 1217 (fs) | `slice`, extracted rows |
+| slice decisions, kickback and search-line skew under mismatch | 0 errors, 10 mV, 30 mV, 20 ps | 0 errors, at most 4.6 mV on VREF, 25.8 mV on a full-match matchline and 11.5 ps, in all 40 runs | `slice`, extracted rows |
+| the drawn row with the periphery after calibration: one-bit mismatch at each of 16 positions in both polarities, masked bits, full match | 0 errors | 0 at typical, slow, fast, sf and fs; codes 9, 10, 9, 9, 10; SIGNOFF PASS for `signoff/mlrow.toml` | `row`, extracted rows and mlsa |
+| search errors and cell flips under 100 mV ripple | 0 | 0 errors and 0 flips at typical, slow, fast, sf and fs; codes 9, 10, 9, 8, 9 | `ripple`, extracted rows |
 | sense-amplifier offset sigma, 40 samples | <= 15 mV | 8.2 (typical), 9.6 (slow), 6.5 (fast), 9.7 (sf), 6.4 (fs); means 0.05 to 0.97 mV | `offset`, extracted mlsa |
 | dynamic threshold (lower of data row and replica) | >= -150 mV | -5.9 (typical), +17.6 (slow), +13.9 (fast), +20.8 (sf), -2.3 (fs) | `dynamic`, extracted rows |
-| delay-line step ratio, max/min | <= 1.5 | 1.32 (typical), 1.37 (slow), 1.32 (fast), 1.38 (sf), 1.25 (fs) | `dline`, schematic |
-| delay-line code 15 | <= 1.4 ns | 1.12 (typical), 1.20 (slow), 1.16 (fast), 1.05 (sf), 1.25 (fs) | `dline`, schematic |
-| whole pattern at 300 MHz (stretch) | 0 errors | 0 at typical, code 11, clock to match 1.91 ns, 1.77 mW | `array300`, extracted rows |
+| delay-line step ratio, max/min | <= 1.5 | 1.27 (typical), 1.36 (slow), 1.26 (fast), 1.36 (sf), 1.27 (fs) | `dline`, schematic |
+| delay-line code 15 | <= 1.4 ns | 1.23 (typical), 1.31 (slow), 1.29 (fast), 1.15 (sf), 1.38 (fs) | `dline`, schematic |
+| whole pattern at 300 MHz (stretch) | 0 errors | 0 at typical, code 9, clock to match 1.91 ns, 1.77 mW | `array300`, extracted rows |
 | drawn rows mlrow and mlrep and mlsa alone: kit DRC, LVS | 0 errors, match | 0 errors, match (signoff's Magic and netgen LVS); rows 77.59 x 11.16 um (865.9 um2), camcell 2.67 x 11.16 um (29.8 um2), mlsa 28.47 x 10.84 um in the 11.16 um pitch (308.6 um2) | `signoff/mlrow.toml`, drawn |
-| the kit's own KLayout LVS on both rows | match | mlrow and mlrep match, the deck's extraction compared as it comes out (`make lvs-kit`, 2026-12-26, on 9f281b8's layout) | `make lvs-kit`, drawn |
+| the kit's own KLayout LVS on both rows | match | mlrow and mlrep match, the deck's extraction compared as it comes out (`make lvs-kit`, 2026-12-26, on 9f281b8's layout, which 42891ec keeps) | `make lvs-kit`, drawn |
 | LU.b and the space beside wide lines (own measure) | 0 | 0 on both rows and mlsa (TopMetal2 not drawn, so its rule is not judged) | `make rules`, drawn |
 | model against transistors, search delay | <= 15 % | not built yet | `model` |
 
 Supply power by block group at typical (the array bench feeds each group from the 1-ohm-fed
 supply through its own 0 V ammeter and prints each over the same window as the total; CI run of
-9f281b8, extracted rows). It is 5.9 pJ a search, 23 fJ a bit.
+42891ec, extracted rows; within 2 uW of the CI run of 9f281b8 block by block). It is 5.9 pJ a search,
+23 fJ a bit.
 
 | block group | mW |
 |---|---|
 | rows: cells, matchline precharge and keepers, 17 sense amplifiers | 0.653 |
 | search-line drivers and lines (sldrv) | 0.191 |
 | phase: PRE_B, LAT_B, EVAL_S, EVAL_W, STR_EN | 0.159 |
-| delay line and STROBE | 0.150 |
+| delay line and STROBE | 0.151 |
 | standard-cell buffers from ctrl | 0.013 |
 | word-line drivers, write drivers | 0.006, 0.006 |
 | total | 1.177 |
@@ -103,20 +104,28 @@ and wells as the schematics do. The sense amplifier's inputs pass through transm
 (pmos on STROBE, nmos on its inverse), with half switches on both sides; its wiring is
 mirror-symmetric about the input pair, with on and op crossing over on the axis.
 
-The lighter matchline raised the full-match matchline's kick across the strobe (at most 26.1 mV
+The lighter matchline raised the full-match matchline's kick across the strobe (at most 25.8 mV
 at fs against 17.2 mV in the CI run of 8f36341; limit 30), and the narrower stacks moved the
-calibrated code up by about two (12 to 15 at slow under mismatch, 9 to 11 before): every search
-still reads right and no run reports cal_fail, but the code now sits above the aimed 3 to 12 at
-slow (`calibration_range` in `signoff/pending`).
+calibrated code up (12 to 15 at slow under mismatch in the CI run of 9f281b8). The delay line
+now carries two of its load units always switched in, so that code 0 starts two steps later
+and the fixed part scales with the steps over the corners: the codes sit at 8 to 11 at the five
+corners under mismatch and at 7 to 12 at the five corner crossings (`make crossings`,
+`doc/runs.md`), and code 15 takes at most 1.38 ns at the corners (fs). At slow process, 1.32 V
+and 85 C code 15 takes 1.646 ns, beyond the own 1.4 ns, though calibration there chose code 11
+and read right (`corner_crossings`). `make drift` at ss and ff (calibrated at 1.08 V, 0 C, VREF
+0.84 V and searched at 1.32 V, 85 C, VREF 0.76 V with the code held, and the reverse; two
+mismatch samples a direction) read every search right with at least 577 mV of matchline
+difference.
 
 The array bench takes its time reference from the clock source ahead of the bench's clock
 buffer, and reads a falling match output at 30 % and a rising one at 70 % of the supply, so
-its delay figure is slightly pessimistic. `doc/calibration.png` and `doc/search.png` are drawn
-from the typical array run of an earlier CI run (commit f481267), on the schematic rows with
-the old delay line; they are not redrawn yet. `doc/mlrow_layout.png` shows the end of the
+its delay figure is slightly pessimistic. `doc/calibration.png` (the replica's matchline in each
+calibration search, named by its key) and `doc/search.png` (a full match, two one-bit mismatches
+and their match outputs) are drawn by `make plots` from the typical array run of the CI run of
+42891ec, extracted rows. `doc/mlrow_layout.png` shows the end of the
 drawn row (bits 2 to 0) with the west end of the sense amplifier.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The CI run of 9f281b8
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The CI run of 42891ec
 ended SIGNOFF PASS for `signoff/mlrow.toml` (with its planted layout fault caught) and SIGNOFF OPEN
 for `signoff/ottmatchline.toml` (exit 0): every row that fails is on the pending list (power, and
 the model, logic and flow rows whose parts are not built); its planted delay-line fault is caught.
@@ -149,17 +158,17 @@ replica-open` and `make slice-mc`; `RECORD=1` appends their result to `doc/runs.
 
 ## CI time
 
-The CI run of 9f281b8 on a clean clone took 88 minutes of wall time on 8 cores (5300 s), with
-661 CPU-minutes of ngspice analysis: array 157 for five corners (33 at most a run), array300 29,
-slice 296 for 40 runs (9.0 at most), row 76 for five corners, ripple 63, offset 28 for 200 runs,
-dline and its fault 14, dynamic 1. The macro's benches ran on 7 cores for 87 minutes and the
+The CI run of 42891ec on a clean clone took 77 minutes of wall time on 8 cores (4620 s), with
+583 CPU-minutes of ngspice analysis: array 162 for five corners (34 at most a run), array300 30,
+slice 242 for 40 runs (6.6 at most), row 70 for five corners, ripple 45, offset 22 for 200 runs,
+dline and its fault 12, dynamic 1. The macro's benches ran on 7 cores for 76 minutes and the
 drawn rows' DRC, LVS and row bench on the eighth beside them. A 2-core machine would need about
-330 minutes, beyond CI's two hours. CI of 8f36341 took 98 minutes and 740 CPU-minutes with 13
-runs on 8 cores; since then the benches feed VREF through 500 ohm (reset released at 15.3 ns
-instead of 48.8) and calibration takes 15 cycles instead of 19, but the slice, the largest
-share, is as long as before (7.4 CPU-minutes a run). The specification aims at 30 minutes and
-the project at 60 minutes and 450 CPU-minutes; the item stands in `signoff/pending` as
-`ci_time`.
+290 minutes, beyond CI's two hours. CI of 9f281b8 took 88 minutes and 661 CPU-minutes; since
+then the decks stop once the logic has printed its figures. A slice run spends 90 % of its
+time evaluating its 3,050 transistors and a fifth of it in the 4 ns supply ramp, held to small
+steps while the latches leave their power-up state (`doc/design-failures.md`). The
+specification aims at 30 minutes and the project at 60 minutes and 450 CPU-minutes; the item
+stands in `signoff/pending` as `ci_time`.
 
 ## Tools
 
@@ -196,17 +205,12 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 
 - Supply power: 1.18 mW at typical against 1 mW after three recorded attempts
   (`ottmatchline:spec:power`; by block above).
-- The calibrated code sits at 12 to 15 at slow under mismatch, above the aimed 3 to 12, since
-  the compare stacks are 0.40 um wide (`calibration_range`).
-- The corner crossings and `make drift` have not been rerun on the redrawn cell and resized
-  periphery; the last crossings run (before them) found the delay line's code 15 at 1.496 ns at
-  slow process, 1.32 V, 85 C against the own 1.4 ns (`corner_crossings`). The 100-sample
-  `make slice-mc` record is open (`slice_mc`).
-- CI takes longer than aimed at (`ci_time`).
+- The delay line's code 15 at slow process, 1.32 V, 85 C takes 1.646 ns against the own
+  1.4 ns; calibration there reads right at code 11 (`corner_crossings`).
+- The 100-sample `make slice-mc` record (200 slice runs) is open (`slice_mc`).
+- CI takes 77 minutes against the 60 aimed at (`ci_time`).
 - The kit's KLayout DRC deck misses part of LU.b and the space between two wide lines, and
   signoff's Magic extraction lumps a net's diffusion onto a device whose source and drain are
   both on it; both are `tool:` rows.
 - The model, the logic bench in Icarus and Verilator, the reset test and the OpenROAD flow on
   ctrl, with their rows, the datasheet, the model and logic faults: not built yet.
-- `doc/plots.py` labels the calibration searches A and B by turns, which is wrong once a trial
-  is redone; the plots are not redrawn yet.

@@ -682,6 +682,10 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   1.487 ns at fs and the step ratio at 1.47 at sf, since the fixed part grew faster than its
   share. At fs the range ends 18 ps inside its 1.4 ns, so the fixed part can't grow further
   without a change elsewhere (the replica's weakness or the steps' spread over corners).
+- Result: CI of 42891ec, 8 mismatch samples a corner: calibrated codes 8 to 10 (typical), 9 to
+  11 (slow), 8 to 9 (fast), 8 to 9 (sf), 9 to 10 (fs), no cal_fail in the 40 runs; matchline
+  difference at least 533 mV (sf), clock to match in the array at most 2.49 ns (slow). The
+  crossings calibrate to 7 to 12. `calibration_range` left the pending list.
 
 ## CI time after the two-cycle calibration
 
@@ -705,5 +709,9 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   s40_tt); a decision at the calibration's boundary moves with any numerical change (adding the
   fin buffer moved a sample's trial too), and the 40 runs would carry the risk of the Newton
   runaway that set the bound, for about 4 minutes of wall time.
+- Result: CI of 42891ec on a clean clone (empty HOME) took 77 minutes (4620 s) and 583
+  CPU-minutes (array 162, array300 30, slice 242, row 70, ripple 45, offset 22, dline and its
+  fault 12, dynamic 1), against 88 and 661 for 9f281b8; part of the difference is the machine's
+  load, which moved a typical slice run between 330 and 790 s today.
 - Open (`ci_time`): the supply ramp's held step (a fifth of each slice run), which needs a
   defined power-up state of the latches rather than a small step through their metastable start.
