@@ -165,8 +165,9 @@ dline and its fault 12, dynamic 1. The macro's benches ran on 7 cores for 76 min
 drawn rows' DRC, LVS and row bench on the eighth beside them. A 2-core machine would need about
 290 minutes, beyond CI's two hours. CI of 9f281b8 took 88 minutes and 661 CPU-minutes; since
 then the decks stop once the logic has printed its figures. A slice run spends 90 % of its
-time evaluating its 3,050 transistors and a fifth of it in the 4 ns supply ramp, held to small
-steps while the latches leave their power-up state (`doc/design-failures.md`). The
+time evaluating its 3,050 transistors, and about a ninth of its iterations in the 4 ns supply
+ramp, held to small steps while the latches leave their power-up state
+(`doc/design-failures.md`). The
 specification aims at 30 minutes and the project at 60 minutes and 450 CPU-minutes; the item
 stands in `signoff/pending` as `ci_time`.
 

@@ -696,9 +696,10 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   about 3,050 transistors: 3 rows of 213 (the extraction splits fingers), 14 stand-in sense
   amplifiers of 53 (33 in the schematic: fingers and the pair's dummies), 16 sldrv of 36, 16
   wrdrv of 33, 16 colload, phase, dline, wldrv and about 75 kit buffers. Factor and solve take
-  6 %. The 4 ns of supply ramp with a pwl corner every 20 ps take 2,151 iterations and 91 s
-  (build/exp/sst), a fifth of the run; the 40 ps step bound sets little of the step: at
-  100 ps the run took 11 % fewer iterations (17,753 against 19,869).
+  6 %. The first 4.5 ns (the supply ramp with a pwl corner every 20 ps through 4 ns) take
+  2,151 iterations, about a ninth of the run's, and 91 s (build/exp/sst, under load); the
+  40 ps step bound sets little of the step: at 100 ps the run took 11 % fewer iterations
+  (17,753 against 19,869).
 - Attempt 1: the decks stop once the logic has printed its figures (the bench logic raises fin
   three cycles after the last operation; `stop when v(fin) > 0.5`), so the calibration's
   allowance of four redone trials is no longer simulated when it is not used. Typical slice,
@@ -713,5 +714,12 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   CPU-minutes (array 162, array300 30, slice 242, row 70, ripple 45, offset 22, dline and its
   fault 12, dynamic 1), against 88 and 661 for 9f281b8; part of the difference is the machine's
   load, which moved a typical slice run between 330 and 790 s today.
-- Open (`ci_time`): the supply ramp's held step (a fifth of each slice run), which needs a
-  defined power-up state of the latches rather than a small step through their metastable start.
+- Trial, not landed (worktree x_st, 2026-12-26): the held step ended at 2.5 ns instead of 4 ns
+  (the last latch had left its power-up state by 2.5 ns in the 40 slice runs of an earlier CI):
+  1,564 iterations for the first 4.5 ns against 2,151, about 3 % of a slice run; 16 mismatch
+  runs at slow and fs ran through with the CI's codes and matchline differences (at least 559.3
+  and 1216.8 mV, as in CI).
+- Open (`ci_time`): 583 CPU-minutes must come down by a quarter. The ramp's held step is worth
+  at most a tenth of a slice run (a defined power-up state of the latches would remove it); the
+  rest is device evaluation, so the count of evaluated devices and the simulated cycles are
+  what remain.
