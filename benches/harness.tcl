@@ -24,10 +24,14 @@ proc subckt_ports {file top} {
 }
 
 # LOGIC OUTPUTS, IN THE ORDER OF array_tb's OUTPUT PORTS
-# fin, pwin and mark are the bench's own markers; every other output drives the macro pin named
-# by macro_pin, and nothing else names a buffer's output.
+# The bench's own markers come first; every other output drives the macro pin named by
+# macro_pin, and nothing else names a buffer's output.
+proc bench_markers {} {
+    return {fin pwin mark}
+}
+
 proc logic_outputs {} {
-    set names [list fin pwin mark we se {*}[bus code 3 0] {*}[bus sel 16 0]]
+    set names [list {*}[bench_markers] we se {*}[bus code 3 0] {*}[bus sel 16 0]]
     lappend names {*}[bus d 15 0] {*}[bus k 15 0] {*}[bus m 15 0]
     return $names
 }
@@ -107,7 +111,7 @@ proc harness {file top} {
     set ports [subckt_ports [file join $root spice $top.sp] $top]
     set matches [lsearch -all -inline -regexp $ports {^MATCH[0-9]+$}]
     set names [logic_outputs]
-    set pin_outputs [lrange $names 3 end]
+    set pin_outputs [lrange $names [llength [bench_markers]] end]
 
     # every input port of the assembly and the net that drives it
     set driven [dict create CLK CLK VREF VREF VSS 0]
@@ -168,9 +172,9 @@ proc harness {file top} {
     puts $out ""
     puts $out "* STANDARD-CELL BUFFERS FROM THE BRIDGES INTO THE MACRO"
     puts $out "* Those that drive the macro's pins draw from vdd through Vi_buf."
-    puts $out "Xbfin fin bridge_fin vddb 0 sg13g2_buf_1"
-    puts $out "Xbpwin pwin bridge_pwin vddb 0 sg13g2_buf_1"
-    puts $out "Xbmark mark bridge_mark vddb 0 sg13g2_buf_1"
+    foreach n [bench_markers] {
+        puts $out "Xb$n $n bridge_$n vddb 0 sg13g2_buf_1"
+    }
     foreach n $pin_outputs {
         puts $out "Xb_$n [macro_pin $n] bridge_$n vdd_buf 0 sg13g2_buf_2"
     }
