@@ -57,12 +57,14 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - Temperature and VREF drift after calibration.
      - medium
      - Drift term in the replica margin; ``cal_force`` and ``cal_code_in`` for chip test.
-     - drift run not built yet
+     - ``make drift``, see S1: 0 search errors in every direction at tt, ss and ff
    * - R8
      - Late codes fired the strobe in precharge and the fallback code was unsafe.
      - high
      - Delay range so that code 15 fires inside the high phase at slow; STROBE = dline AND EVAL_S.
-     - dline at five corners: code 15 at most 1.19 ns (slow); replica-open run not built yet
+     - dline at five corners (CI run of 42891ec): code 15 at most 1.38 ns (fs); ``make
+       replica-open`` (``doc/runs.md``, 2026-12-25, commit 4215eef): cal_fail = 1
+       and 0 search errors at code 15
    * - R9
      - Reset release not synchronised.
      - high
@@ -72,7 +74,8 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - CI time.
      - medium
      - Per-bench CPU budgets; each run's CPU time printed.
-     - CI on a clean clone with every macro bench in sign-off: 575 CPU-minutes, 116 minutes of wall time on 8 cores (the last 45 shared with another run), over the 90-minute aim and still open; each run's CPU time is printed
+     - every run's CPU time is printed (``make cpu-times``); the wall time and CPU-minutes of the
+       latest CI are in D3 and ``signoff/pending`` (``ci_time``)
    * - R11
      - Binary-weighted starving currents gave steps from 17 to 275 ps.
      - high
@@ -130,9 +133,10 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - A bench with the extracted row, real periphery and the replica at the same loads.
      - mlrow and mlrep drawn, DRC clean and LVS matched, redrawn with a locally wired sense
        amplifier; ``array``, ``array300``, ``slice``, ``ripple`` and ``dynamic`` now simulate both
-       rows extracted, and the bench ``row`` joins ``signoff/mlrow.toml``: at typical 0 errors over
-       42 searches at code 11, and the array 0 errors, 1.86 ns (trial runs of 2026-12-25); the
-       other corners and the 300 MHz run are judged in CI
+       rows extracted, and the bench ``row`` joins ``signoff/mlrow.toml``. CI run of 42891ec: the
+       row bench 0 errors over 42 searches at five corners (codes 9, 10, 9, 9, 10), the array 0
+       errors at five corners (clock to match at most 2.49 ns, slow), the 300 MHz run 0 errors at
+       1.91 ns
    * - C1
      - The harness generator mapped buffer names with ``string map {we WE_L se SE_L}``, so the
        select outputs became ``SE_LL0`` to ``SE_LL16`` and the core's ``SEL0`` to ``SEL16`` floated.
@@ -150,14 +154,17 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - ``rshunt`` stopped the slow array, ``reltol=1e-4`` cost seven times the run time, and
        XSPICE forced trtol to 1.
      - medium
-     - No rshunt, KLU at default reltol, ``xtrtol=4`` (7 stalled the slow array), a supply ramp.
-     - array at five corners in 37 to 40 CPU-minutes each
+     - No rshunt, KLU at reltol 2e-3 (4e-3 stopped the slow array), ``xtrtol=4`` (7 stalled
+       the slow array), a supply ramp.
+     - array at five corners in 31 to 34 CPU-minutes each (CI run of 42891ec)
    * - C4
      - The sense amplifier's input switch lags a falling matchline, so the replica reads match
        with its line below VREF; the offset bench's slow ramp cannot show it.
      - medium
      - A fast-slope offset case, and the dynamic threshold stated per corner.
-     - seen in the typical array run (match at 38 mV below VREF, mismatch at 72 mV below); the offset case is not built yet (``dynamic_threshold``)
+     - the bench ``dynamic`` (the matchline falling at a data row's and at the replica's slope at
+       the strobe, extracted rows) at five corners, CI run of 42891ec: dynamic threshold -5.9
+       (typical), +17.6 (slow), +13.9 (fast), +20.8 (sf), -2.3 mV (fs)
    * - D1
      - Power over its limit on the drawn rows: 1.62 mW at typical against 1 mW, where the
        schematic rows drew 0.876 mW. Each search line carried 57 fF of wire, each matchline
