@@ -22,7 +22,8 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - high
      - SL and SLB from identical gate-plus-driver paths; replica word 0x4000; each trial
        searches 0xC000 and 0x0000 and passes only if both read mismatch.
-     - slice, 8 samples at each of five corners (CI run of 2026-12-25): 0 search errors and an SL-to-SLB skew of at most 5.5 ps in the 29 runs that finished; 11 runs stopped in the supply ramp (see ``signoff/pending``)
+     - slice, 8 samples at each of five corners (CI run of 42891ec, extracted rows): 0 search
+       errors and an SL-to-SLB skew of at most 11.5 ps (own limit 20 ps) in all 40 runs
    * - R2
      - The array pattern tested each upper bit in one polarity only and never timed a 1-to-0
        output edge on a far-bit mismatch.
@@ -86,7 +87,9 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - high
      - 4 pF MIM on VREF, kickback cancellation in mlsa, 14 more sense amplifiers on VREF in the
        slice.
-     - slice under mismatch at five corners: VREF kick at most 1.33 mV and matchline kick at most 6.6 mV in the 29 runs that finished
+     - slice under mismatch at five corners (CI run of 42891ec, extracted rows): VREF kick at
+       most 4.59 mV (own limit 10) and full-match matchline kick at most 25.8 mV (own limit 30)
+       in all 40 runs
    * - S1
      - A supply rise after calibration (1.08 V to 1.32 V with no reset) uses up the replica
        margin, and no bench calibrates at one end and searches at the other.
