@@ -23,7 +23,11 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - SL and SLB from identical gate-plus-driver paths; replica word 0x4000; each trial
        searches 0xC000 and 0x0000 and passes only if both read mismatch.
      - slice, 8 samples at each of five corners (CI run of 42891ec, extracted rows): 0 search
-       errors and an SL-to-SLB skew of at most 11.5 ps (own limit 20 ps) in all 40 runs
+       errors and an SL-to-SLB skew of at most 11.5 ps (own limit 20 ps) in all 40 runs. ``make
+       slice-mc`` (100 samples at typical and slow, ``doc/runs.md``, 2026-12-26, commit d69e265):
+       0 search errors, but the skew reached 19.1 ps at typical and 30.7, 23.9 and 20.3 ps in 3
+       of 99 slow samples (sample 98 the largest at both), over the own 20 ps; open
+       (``slice_mc_skew``)
    * - R2
      - The array pattern tested each upper bit in one polarity only and never timed a 1-to-0
        output edge on a far-bit mismatch.
@@ -47,7 +51,13 @@ that covers the case does not exist yet and the case stands in ``signoff/pending
      - high
      - Replica bits 15 and 14 at about half current, so the replica crosses VREF about one
        matchline fall time after any data row.
-     - slice under mismatch at five corners: no search error in the 29 runs that finished, matchline difference at least 533 mV (sf); 11 runs voided in the supply ramp; ``make slice-mc`` not built yet
+     - slice under mismatch at five corners (CI run of 42891ec): no search error in the 40 runs,
+       matchline difference at least 533 mV (sf). ``make slice-mc`` (``doc/runs.md``, 2026-12-26,
+       commit d69e265, extracted rows): typical 100 of 100 runs, least matchline difference
+       829.4 mV, codes 8 to 10; slow 99 of 100, least 494.6 mV, codes 8 to 12; no search error and
+       no cal_fail. Slow sample 81 stopped at the start, as its deck's stop condition met fin's
+       buffer following the supply in the ramp; the decks now stop on fin only after the reset
+       edge
    * - R6
      - Supply ripple against a fixed VREF moved the needed strobe by more than a step.
      - high

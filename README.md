@@ -115,7 +115,11 @@ and 85 C code 15 takes 1.646 ns, beyond the own 1.4 ns, though calibration there
 and read right (`corner_crossings`). `make drift` at ss and ff (calibrated at 1.08 V, 0 C, VREF
 0.84 V and searched at 1.32 V, 85 C, VREF 0.76 V with the code held, and the reverse; two
 mismatch samples a direction) read every search right with at least 577 mV of matchline
-difference.
+difference. `make slice-mc` (`doc/runs.md`, 2026-12-26, commit d69e265): 100 mismatch samples at
+typical and 99 at slow (sample 81 stopped at the start, on the bench's stop condition), no search
+error and no cal_fail, least matchline difference 829.4 mV (typical) and 494.6 mV (slow), codes
+8 to 10 and 8 to 12; the SL-to-SLB skew reached 19.1 ps at typical and 30.7 ps at slow (sample
+98), over the own 20 ps in 3 slow samples.
 
 The array bench takes its time reference from the clock source ahead of the bench's clock
 buffer, and reads a falling match output at 30 % and a rising one at 70 % of the supply, so
@@ -208,7 +212,9 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
   (`ottmatchline:spec:power`; by block above).
 - The delay line's code 15 at slow process, 1.32 V, 85 C takes 1.646 ns against the own
   1.4 ns; calibration there reads right at code 11 (`corner_crossings`).
-- The 100-sample `make slice-mc` record (200 slice runs) is open (`slice_mc`).
+- `make slice-mc` (100 mismatch samples at typical and slow) read every search right with at
+  least 494.6 mV of matchline difference, but the SL-to-SLB skew passed the own 20 ps in 3 of 99
+  slow samples, at most 30.7 ps (`slice_mc_skew`).
 - CI takes 77 minutes against the 60 aimed at (`ci_time`).
 - The kit's KLayout DRC deck misses part of LU.b and the space between two wide lines, and
   signoff's Magic extraction lumps a net's diffusion onto a device whose source and drain are

@@ -176,3 +176,231 @@ Figures below come from the schematics unless a record says otherwise (each reco
 | ff | drift_ff_hot_high (cal_fail 0) | drift_ff_cold_low | 1 | 8 | 0 | 0 | 589.8 | 1.613 | 1 | PASS |
 | ff | drift_ff_hot_high (cal_fail 0) | drift_ff_cold_low | 2 | 8 | 0 | 0 | 637.4 | 1.610 | 2 | PASS |
 
+## 2026-12-26 22:44 UTC: make slice-mc SAMPLES=100 (design review R5)
+
+- Command: `signoff sim -j 7 --samples 100 --out build/runs/slice_mc signoff/ottmatchline.toml slice --corner typical,slow`
+- Commit at the start: d69e265
+- Corner(s): typical, slow
+- Netlists, as signoff sim said: Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_1, sg13g2_buf_2, phase, dline and 4 more; runs in build/runs/slice_mc/spec
+- Verdict: **FAIL (slow)**
+
+| corner | runs | least ml_diff_mv | search_errors | errors | cal_fail | cal_code | t_search_ns | result |
+|---|---|---|---|---|---|---|---|---|
+| typical | 100 of 100 | 829.4 (sample 24) | 0 | 0 | none | 8 to 10 | 1.842 to 1.985 | PASS |
+| slow | 99 of 100 | 494.6 (sample 97) | 0 | 0 | none | 8 to 12 | 2.430 to 2.645 | FAIL |
+- ml_difference limit: at least 150 mV; the replica's own margin is not printed by benches/slice.sp.
+- signoff sim exited with 1
+- values.csv has no ml_difference for typical sample 1
+- values.csv has no ml_difference for typical sample 2
+- values.csv has no ml_difference for typical sample 3
+- values.csv has no ml_difference for typical sample 4
+- values.csv has no ml_difference for typical sample 5
+- values.csv has no ml_difference for typical sample 6
+- values.csv has no ml_difference for typical sample 7
+- values.csv has no ml_difference for typical sample 8
+- values.csv has no ml_difference for typical sample 9
+- values.csv has no ml_difference for typical sample 10
+- values.csv has no ml_difference for typical sample 11
+- values.csv has no ml_difference for typical sample 12
+- values.csv has no ml_difference for typical sample 13
+- values.csv has no ml_difference for typical sample 14
+- values.csv has no ml_difference for typical sample 15
+- values.csv has no ml_difference for typical sample 16
+- values.csv has no ml_difference for typical sample 17
+- values.csv has no ml_difference for typical sample 18
+- values.csv has no ml_difference for typical sample 19
+- values.csv has no ml_difference for typical sample 20
+- values.csv has no ml_difference for typical sample 21
+- values.csv has no ml_difference for typical sample 22
+- values.csv has no ml_difference for typical sample 23
+- values.csv has no ml_difference for typical sample 24
+- values.csv has no ml_difference for typical sample 25
+- values.csv has no ml_difference for typical sample 26
+- values.csv has no ml_difference for typical sample 27
+- values.csv has no ml_difference for typical sample 28
+- values.csv has no ml_difference for typical sample 29
+- values.csv has no ml_difference for typical sample 30
+- values.csv has no ml_difference for typical sample 31
+- values.csv has no ml_difference for typical sample 32
+- values.csv has no ml_difference for typical sample 33
+- values.csv has no ml_difference for typical sample 34
+- values.csv has no ml_difference for typical sample 35
+- values.csv has no ml_difference for typical sample 36
+- values.csv has no ml_difference for typical sample 37
+- values.csv has no ml_difference for typical sample 38
+- values.csv has no ml_difference for typical sample 39
+- values.csv has no ml_difference for typical sample 40
+- values.csv has no ml_difference for typical sample 41
+- values.csv has no ml_difference for typical sample 42
+- values.csv has no ml_difference for typical sample 43
+- values.csv has no ml_difference for typical sample 44
+- values.csv has no ml_difference for typical sample 45
+- values.csv has no ml_difference for typical sample 46
+- values.csv has no ml_difference for typical sample 47
+- values.csv has no ml_difference for typical sample 48
+- values.csv has no ml_difference for typical sample 49
+- values.csv has no ml_difference for typical sample 50
+- values.csv has no ml_difference for typical sample 51
+- values.csv has no ml_difference for typical sample 52
+- values.csv has no ml_difference for typical sample 53
+- values.csv has no ml_difference for typical sample 54
+- values.csv has no ml_difference for typical sample 55
+- values.csv has no ml_difference for typical sample 56
+- values.csv has no ml_difference for typical sample 57
+- values.csv has no ml_difference for typical sample 58
+- values.csv has no ml_difference for typical sample 59
+- values.csv has no ml_difference for typical sample 60
+- values.csv has no ml_difference for typical sample 61
+- values.csv has no ml_difference for typical sample 62
+- values.csv has no ml_difference for typical sample 63
+- values.csv has no ml_difference for typical sample 64
+- values.csv has no ml_difference for typical sample 65
+- values.csv has no ml_difference for typical sample 66
+- values.csv has no ml_difference for typical sample 67
+- values.csv has no ml_difference for typical sample 68
+- values.csv has no ml_difference for typical sample 69
+- values.csv has no ml_difference for typical sample 70
+- values.csv has no ml_difference for typical sample 71
+- values.csv has no ml_difference for typical sample 72
+- values.csv has no ml_difference for typical sample 73
+- values.csv has no ml_difference for typical sample 74
+- values.csv has no ml_difference for typical sample 75
+- values.csv has no ml_difference for typical sample 76
+- values.csv has no ml_difference for typical sample 77
+- values.csv has no ml_difference for typical sample 78
+- values.csv has no ml_difference for typical sample 79
+- values.csv has no ml_difference for typical sample 80
+- values.csv has no ml_difference for typical sample 81
+- values.csv has no ml_difference for typical sample 82
+- values.csv has no ml_difference for typical sample 83
+- values.csv has no ml_difference for typical sample 84
+- values.csv has no ml_difference for typical sample 85
+- values.csv has no ml_difference for typical sample 86
+- values.csv has no ml_difference for typical sample 87
+- values.csv has no ml_difference for typical sample 88
+- values.csv has no ml_difference for typical sample 89
+- values.csv has no ml_difference for typical sample 90
+- values.csv has no ml_difference for typical sample 91
+- values.csv has no ml_difference for typical sample 92
+- values.csv has no ml_difference for typical sample 93
+- values.csv has no ml_difference for typical sample 94
+- values.csv has no ml_difference for typical sample 95
+- values.csv has no ml_difference for typical sample 96
+- values.csv has no ml_difference for typical sample 97
+- values.csv has no ml_difference for typical sample 98
+- values.csv has no ml_difference for typical sample 99
+- values.csv has no ml_difference for typical sample 100
+- values.csv has no ml_difference for slow sample 1
+- values.csv has no ml_difference for slow sample 2
+- values.csv has no ml_difference for slow sample 3
+- values.csv has no ml_difference for slow sample 4
+- values.csv has no ml_difference for slow sample 5
+- values.csv has no ml_difference for slow sample 6
+- values.csv has no ml_difference for slow sample 7
+- values.csv has no ml_difference for slow sample 8
+- values.csv has no ml_difference for slow sample 9
+- values.csv has no ml_difference for slow sample 10
+- values.csv has no ml_difference for slow sample 11
+- values.csv has no ml_difference for slow sample 12
+- values.csv has no ml_difference for slow sample 13
+- values.csv has no ml_difference for slow sample 14
+- values.csv has no ml_difference for slow sample 15
+- values.csv has no ml_difference for slow sample 16
+- values.csv has no ml_difference for slow sample 17
+- values.csv has no ml_difference for slow sample 18
+- values.csv has no ml_difference for slow sample 19
+- values.csv has no ml_difference for slow sample 20
+- values.csv has no ml_difference for slow sample 21
+- values.csv has no ml_difference for slow sample 22
+- values.csv has no ml_difference for slow sample 23
+- values.csv has no ml_difference for slow sample 24
+- values.csv has no ml_difference for slow sample 25
+- values.csv has no ml_difference for slow sample 26
+- values.csv has no ml_difference for slow sample 27
+- values.csv has no ml_difference for slow sample 28
+- values.csv has no ml_difference for slow sample 29
+- values.csv has no ml_difference for slow sample 30
+- values.csv has no ml_difference for slow sample 31
+- values.csv has no ml_difference for slow sample 32
+- values.csv has no ml_difference for slow sample 33
+- values.csv has no ml_difference for slow sample 34
+- values.csv has no ml_difference for slow sample 35
+- values.csv has no ml_difference for slow sample 36
+- values.csv has no ml_difference for slow sample 37
+- values.csv has no ml_difference for slow sample 38
+- values.csv has no ml_difference for slow sample 39
+- values.csv has no ml_difference for slow sample 40
+- values.csv has no ml_difference for slow sample 41
+- values.csv has no ml_difference for slow sample 42
+- values.csv has no ml_difference for slow sample 43
+- values.csv has no ml_difference for slow sample 44
+- values.csv has no ml_difference for slow sample 45
+- values.csv has no ml_difference for slow sample 46
+- values.csv has no ml_difference for slow sample 47
+- values.csv has no ml_difference for slow sample 48
+- values.csv has no ml_difference for slow sample 49
+- values.csv has no ml_difference for slow sample 50
+- values.csv has no ml_difference for slow sample 51
+- values.csv has no ml_difference for slow sample 52
+- values.csv has no ml_difference for slow sample 53
+- values.csv has no ml_difference for slow sample 54
+- values.csv has no ml_difference for slow sample 55
+- values.csv has no ml_difference for slow sample 56
+- values.csv has no ml_difference for slow sample 57
+- values.csv has no ml_difference for slow sample 58
+- values.csv has no ml_difference for slow sample 59
+- values.csv has no ml_difference for slow sample 60
+- values.csv has no ml_difference for slow sample 61
+- values.csv has no ml_difference for slow sample 62
+- values.csv has no ml_difference for slow sample 63
+- values.csv has no ml_difference for slow sample 64
+- values.csv has no ml_difference for slow sample 65
+- values.csv has no ml_difference for slow sample 66
+- values.csv has no ml_difference for slow sample 67
+- values.csv has no ml_difference for slow sample 68
+- values.csv has no ml_difference for slow sample 69
+- values.csv has no ml_difference for slow sample 70
+- values.csv has no ml_difference for slow sample 71
+- values.csv has no ml_difference for slow sample 72
+- values.csv has no ml_difference for slow sample 73
+- values.csv has no ml_difference for slow sample 74
+- values.csv has no ml_difference for slow sample 75
+- values.csv has no ml_difference for slow sample 76
+- values.csv has no ml_difference for slow sample 77
+- values.csv has no ml_difference for slow sample 78
+- values.csv has no ml_difference for slow sample 79
+- values.csv has no ml_difference for slow sample 80
+- slice at slow sample 81: figure(s) absent: cal_code, cal_fail, search_errors, errors, ml_diff_mv, t_search_ns (build/runs/slice_mc/spec/slice/slow_sample_81/run.log)
+- values.csv has no ml_difference for slow sample 82
+- values.csv has no ml_difference for slow sample 83
+- values.csv has no ml_difference for slow sample 84
+- values.csv has no ml_difference for slow sample 85
+- values.csv has no ml_difference for slow sample 86
+- values.csv has no ml_difference for slow sample 87
+- values.csv has no ml_difference for slow sample 88
+- values.csv has no ml_difference for slow sample 89
+- values.csv has no ml_difference for slow sample 90
+- values.csv has no ml_difference for slow sample 91
+- values.csv has no ml_difference for slow sample 92
+- values.csv has no ml_difference for slow sample 93
+- values.csv has no ml_difference for slow sample 94
+- values.csv has no ml_difference for slow sample 95
+- values.csv has no ml_difference for slow sample 96
+- values.csv has no ml_difference for slow sample 97
+- values.csv has no ml_difference for slow sample 98
+- values.csv has no ml_difference for slow sample 99
+- values.csv has no ml_difference for slow sample 100
+
+- Note on this record: slow sample 81 stopped at the start of its run, as the deck's `stop when
+  v(fin) > 0.5` was met while fin's kit buffer followed its supply in the ramp (a slow, cold
+  buffer whose first stage lags), so it printed no figure; and since one slow run gave no value,
+  signoff listed no per-sample ml_difference for slow, which the script's cross-check reports
+  for every slow sample (the figures in the table are read from each run's log). Sample 81 was
+  run again alone from its own deck with the stop condition of commit fbcd8dd (`stop when time >
+  14n when v(fin) > 0.5`), 2026-12-26: code 11, cal_fail 0, 0 search errors, ml_diff_mv 626.2,
+  t_search_ns 2.574, sl_skew_ps 7.2. The slow corner's least ml_diff over the 100 samples is
+  then 494.6 mV (sample 97), with no search error.
+- Own rows read from the same logs (not judged by the script): SL-to-SLB skew at most 19.1 ps at
+  typical and 30.7 ps at slow (sample 98 at both; 30.7, 23.9 and 20.3 ps are over the own 20 ps),
+  vref_kick at most 4.03 and 4.25 mV, ml_kick at most 23.4 and 23.8 mV, calibration 15 to 17
+  cycles.
