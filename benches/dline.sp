@@ -33,58 +33,13 @@ Xbpre pre_b preb_in vdd vss sg13g2_buf_1
 Vref vrefsrc 0 {vref}
 Xrref vrefsrc vref vss rppd w=1u l=7.5u
 Xcref vref vss cap_cmim w=51.6u l=51.6u
-* EACH SA: ML HELD NEAR VDD BY KIT RESISTOR, MATCH INTO BUF_1
-Xrml0 vdd ml0 vss rppd w=1u l=2u
-Xsa0 ml0 pre_b out vref m0 vdd vss mlsa
-Xlm0 lm0 m0 vdd vss sg13g2_buf_1
-Xrml1 vdd ml1 vss rppd w=1u l=2u
-Xsa1 ml1 pre_b out vref m1 vdd vss mlsa
-Xlm1 lm1 m1 vdd vss sg13g2_buf_1
-Xrml2 vdd ml2 vss rppd w=1u l=2u
-Xsa2 ml2 pre_b out vref m2 vdd vss mlsa
-Xlm2 lm2 m2 vdd vss sg13g2_buf_1
-Xrml3 vdd ml3 vss rppd w=1u l=2u
-Xsa3 ml3 pre_b out vref m3 vdd vss mlsa
-Xlm3 lm3 m3 vdd vss sg13g2_buf_1
-Xrml4 vdd ml4 vss rppd w=1u l=2u
-Xsa4 ml4 pre_b out vref m4 vdd vss mlsa
-Xlm4 lm4 m4 vdd vss sg13g2_buf_1
-Xrml5 vdd ml5 vss rppd w=1u l=2u
-Xsa5 ml5 pre_b out vref m5 vdd vss mlsa
-Xlm5 lm5 m5 vdd vss sg13g2_buf_1
-Xrml6 vdd ml6 vss rppd w=1u l=2u
-Xsa6 ml6 pre_b out vref m6 vdd vss mlsa
-Xlm6 lm6 m6 vdd vss sg13g2_buf_1
-Xrml7 vdd ml7 vss rppd w=1u l=2u
-Xsa7 ml7 pre_b out vref m7 vdd vss mlsa
-Xlm7 lm7 m7 vdd vss sg13g2_buf_1
-Xrml8 vdd ml8 vss rppd w=1u l=2u
-Xsa8 ml8 pre_b out vref m8 vdd vss mlsa
-Xlm8 lm8 m8 vdd vss sg13g2_buf_1
-Xrml9 vdd ml9 vss rppd w=1u l=2u
-Xsa9 ml9 pre_b out vref m9 vdd vss mlsa
-Xlm9 lm9 m9 vdd vss sg13g2_buf_1
-Xrml10 vdd ml10 vss rppd w=1u l=2u
-Xsa10 ml10 pre_b out vref m10 vdd vss mlsa
-Xlm10 lm10 m10 vdd vss sg13g2_buf_1
-Xrml11 vdd ml11 vss rppd w=1u l=2u
-Xsa11 ml11 pre_b out vref m11 vdd vss mlsa
-Xlm11 lm11 m11 vdd vss sg13g2_buf_1
-Xrml12 vdd ml12 vss rppd w=1u l=2u
-Xsa12 ml12 pre_b out vref m12 vdd vss mlsa
-Xlm12 lm12 m12 vdd vss sg13g2_buf_1
-Xrml13 vdd ml13 vss rppd w=1u l=2u
-Xsa13 ml13 pre_b out vref m13 vdd vss mlsa
-Xlm13 lm13 m13 vdd vss sg13g2_buf_1
-Xrml14 vdd ml14 vss rppd w=1u l=2u
-Xsa14 ml14 pre_b out vref m14 vdd vss mlsa
-Xlm14 lm14 m14 vdd vss sg13g2_buf_1
-Xrml15 vdd ml15 vss rppd w=1u l=2u
-Xsa15 ml15 pre_b out vref m15 vdd vss mlsa
-Xlm15 lm15 m15 vdd vss sg13g2_buf_1
-Xrml16 vdd ml16 vss rppd w=1u l=2u
-Xsa16 ml16 pre_b out vref m16 vdd vss mlsa
-Xlm16 lm16 m16 vdd vss sg13g2_buf_1
+* THE 17 SENSE AMPLIFIERS AS ONE INSTANCE WITH m=17: the same load on OUT, PRE_B and VREF at a
+* seventeenth of the device evaluations (ngspice multiplies every transistor, plain capacitor and
+* kit resistor of an instance; the kit's cap_cmim takes no m). Their matchline is one node held
+* near VDD by the 17 kit resistors, MATCH into 17 kit buffers.
+Xrml vdd ml vss rppd w=1u l=2u m=17
+Xsa ml pre_b out vref m vdd vss mlsa m=17
+Xlm lm m vdd vss sg13g2_buf_1 m=17
 
 .save v(in) v(out) v(vdd) v(code0) v(code3) i(Vidl)
 .tran 50p 85.5n

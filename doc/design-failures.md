@@ -723,3 +723,43 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   at most a tenth of a slice run (a defined power-up state of the latches would remove it); the
   rest is device evaluation, so the count of evaluated devices and the simulated cycles are
   what remain.
+
+## CI time: one instance for the stand-in sense amplifiers; a looser tolerance that stopped the array
+
+- Failed: CI of 42891ec took 77 minutes and 583 CPU-minutes (see above); the drawn rows' five row
+  runs alone took 70 minutes on their one core, so neither half of `make test` fit in an hour.
+- Measured on the typical slice, mismatch sample 1, same seed, `rusage all`, pairs of runs side
+  by side under the same load (2026-12-26, scratch folders): relative tolerance 1e-3, 2e-3 (as
+  landed) and 4e-3 took 22,548, 18,315 and 15,993 Newton iterations and gave ml_kick 16.6, 19.5
+  and 18.0 mV, vref_kick 4.05, 3.81 and 3.90 mV, ml_diff 911.2, 911.0 and 912.5 mV, clock to
+  match 1.934, 1.960 and 1.934 ns, code 9 in each: the kick figures scatter with the tolerance by
+  more than they follow it. `xtrtol` 7 instead of 4 took 16,889 iterations (8 % fewer); not taken,
+  as 7 once stopped the slow array with 'timestep too small'.
+- Attempt 1 (landed): the slice's 14 stand-in sense amplifiers (the rows that the slice leaves out,
+  on STROBE, PRE_B and VREF) are one instance of the extracted mlsa with m=14, on one matchline
+  node with the 14 stand-in capacitors (spice/core.tcl). ngspice multiplies the transistors, plain
+  capacitors and kit resistors of an instance (checked at m=4 on a kit nmos: four times the drain
+  current and the gate charging current; on rppd four times the current); the kit's cap_cmim takes
+  no m (an instance with m=4 drew the current of one), so those capacitors stay 14 instances. About
+  690 of the slice's 3,050 transistors go: device evaluation took 15.5 against 19.5 ms and 18.4
+  against 22.4 ms a Newton iteration in two pairs of runs side by side. The 14 mismatch draws
+  become one, which widens the spread of their summed kick over samples. Against CI of 42891ec,
+  same samples: codes equal in all 8 runs tried (slow 1 and 2, fast 1, 3 and 8, fs 1, 2 and 7),
+  ml_diff within 1.3 mV, vref_kick 0.03 to 0.55 mV higher (at most 5.06 mV, limit 10), ml_kick
+  -0.5 to +2.5 mV (at most 26.5 mV at fast sample 8, limit 30), no search error; row at slow 0
+  errors at code 10 and ripple at fs 0 errors and 0 flips at code 9, as in CI. The row bench at
+  typical (8 runs sharing the machine, as in CI) took 733 s of analysis against 815 s in CI of
+  42891ec, 0 errors at code 9: a tenth less, as its extracted rows and periphery dominate.
+- Attempt 1b (landed): the delay-line bench's 17 sense amplifiers as one instance with m=17 (their
+  matchline one node on one kit resistor with m=17, their MATCH into one kit buffer with m=17):
+  12.8 and 12.9 s of analysis at typical and fs against 68.4 and 68.2 s in CI; code 15 at
+  1.2283 and 1.3825 ns (1.2284 and 1.3824 in CI), step ratio 1.278 and 1.255 (1.272 and 1.267).
+- Attempt 2, not landed: attempt 1 with relative tolerance 4e-3 in the array, slice, row and
+  ripple decks and the supply ramp's held step ending at 2.5 ns. The typical slice took 12,837
+  iterations against 18,312 (as landed before), but the array at slow stopped with 'timestep too
+  small' at 241 ns, in the search pattern, and the typical array calibrated to code 10 where CI
+  gave 9: the looser tolerance stopped one of the two whole-macro runs tried.
+- Attempt 3, not landed again: the slice at the array's 100 ps step bound (with attempts 1 and 2):
+  typical sample 2 calibrated to code 9 where 40 ps gives 8, as CI did, and slow and fs sample 2
+  to 10 where CI's 40 ps gave 9. The bound moves the replica's decision at the calibration's
+  boundary, always upward, so the bench that judges calibration under mismatch keeps 40 ps.
