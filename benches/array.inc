@@ -38,8 +38,10 @@ Vdd_src vdd_src 0 pwl(0 0 1n {vdd})
 .control
 set wr_singlescale
 * stop once the logic has printed its figures (fin rises 3 cycles after the last operation);
-* the .tran end above holds the longest calibration
-stop when v(fin) > 0.5
+* the .tran end above holds the longest calibration. Not before the reset edge at 14 ns: fin's kit
+* buffer can follow its supply early in the ramp (slow corner, mismatch sample 81 of make slice-mc
+* stopped there, 2026-12-26), and both conditions must hold.
+stop when time > 14n when v(fin) > 0.5
 run
 rusage time
 set filetype=binary
