@@ -162,18 +162,21 @@ replica-open` and `make slice-mc`; `RECORD=1` appends their result to `doc/runs.
 
 ## CI time
 
-The CI run of 42891ec on a clean clone took 77 minutes of wall time on 8 cores (4620 s), with
-583 CPU-minutes of ngspice analysis: array 162 for five corners (34 at most a run), array300 30,
-slice 242 for 40 runs (6.6 at most), row 70 for five corners, ripple 45, offset 22 for 200 runs,
-dline and its fault 12, dynamic 1. The macro's benches ran on 7 cores for 76 minutes and the
-drawn rows' DRC, LVS and row bench on the eighth beside them. A 2-core machine would need about
-290 minutes, beyond CI's two hours. CI of 9f281b8 took 88 minutes and 661 CPU-minutes; since
-then the decks stop once the logic has printed its figures. A slice run spends 90 % of its
-time evaluating its 3,050 transistors, and about a ninth of its iterations in the 4 ns supply
-ramp, held to small steps while the latches leave their power-up state
-(`doc/design-failures.md`). The
-specification aims at 30 minutes and the project at 60 minutes and 450 CPU-minutes; the item
-stands in `signoff/pending` as `ci_time`.
+The CI run of fbcd8dd (the code of this tree) on a clean clone took 78 minutes of wall time on 8
+cores (4706 s), exit 0, with 588 CPU-minutes of ngspice analysis: array 183 for five corners,
+array300 34, slice 229 for 40 runs, row 67 for five corners, ripple 47, offset 26 for 200 runs,
+dline and its fault 1.1, dynamic 0.8. The array, array300, row and dynamic benches printed the
+same figures as the table (CI of 42891ec); the slice's stand-in sense
+amplifiers are now one instance (m=14), and there it gave ml_diff at least 890.7 (typical),
+560.6 (slow), 1210.6 (fast), 532.9 (sf), 1217.2 mV (fs), codes 8 to 11, no cal_fail, VREF kick at
+most 5.19 mV, matchline kick at most 26.5 mV and skew at most 10.6 ps in the 40 runs; ripple 0
+errors and 0 flips at every corner; delay-line code 15 at most 1.382 ns (fs), step ratio at most
+1.37 (sf). SIGNOFF PASS for `signoff/mlrow.toml`, SIGNOFF OPEN for `signoff/ottmatchline.toml`
+with only pending rows failing. The unchanged array deck took 12 % more CPU time than in CI of
+42891ec (77 minutes, 583 CPU-minutes), so the machine's load hides most of the saving; a 2-core
+machine would need about 290 minutes. The specification aims at 30 minutes and the project at
+60 minutes and 450 CPU-minutes; the item stands in `signoff/pending` as `ci_time`
+(`doc/design-failures.md`, "CI time: one instance for the stand-in sense amplifiers").
 
 ## Tools
 
@@ -215,7 +218,7 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 - `make slice-mc` (100 mismatch samples at typical and slow) read every search right with at
   least 494.6 mV of matchline difference, but the SL-to-SLB skew passed the own 20 ps in 3 of 99
   slow samples, at most 30.7 ps (`slice_mc_skew`).
-- CI takes 77 minutes against the 60 aimed at (`ci_time`).
+- CI takes 78 minutes against the 60 aimed at (`ci_time`).
 - The kit's KLayout DRC deck misses part of LU.b and the space between two wide lines, and
   signoff's Magic extraction lumps a net's diffusion onto a device whose source and drain are
   both on it; both are `tool:` rows.
