@@ -89,11 +89,11 @@ for {set i 0} {$i <= $msb} {incr i} {
     puts $out "Xload$i bl$i blb$i sl$i slb$i VDD_ROWS VSS colload"
 }
 # Their 14 sense amplifiers load STROBE, PRE_B and VREF as one instance with m=14: the same load at
-# a fourteenth of the device evaluations (a slice run took about a fifth less time a Newton
-# iteration); ngspice multiplies every transistor and capacitor of the instance. The 14 mismatch
-# draws become one, so their summed kick on VREF varies more between samples, not less. Their
-# matchlines stay precharged (no cells) on one node with the 14 stand-in capacitors, as 14
-# instances: the kit's cap_cmim takes no m (one instance with m=14 drew the current of one).
+# a fourteenth of the device evaluations (a slice run took a sixth to a fifth less time a Newton
+# iteration); ngspice multiplies every transistor and plain capacitor of the instance. The 14
+# mismatch draws become one, so their summed kick on VREF varies more between samples, not less.
+# Their matchlines stay precharged (no cells) on one node with the 14 stand-in capacitors, as 14
+# instances: the kit's cap_cmim takes no m (an instance with m=4 drew the current of one).
 set others [expr {$rows - 2}]
 puts $out "Xsa_other ml_other pre_b strobe VREF match_other VDD_ROWS VSS mlsa m=$others"
 for {set r 2} {$r < $rows} {incr r} {

@@ -763,3 +763,14 @@ Read from the waveforms of the typical array run in CI (`doc/calibration.png`, `
   typical sample 2 calibrated to code 9 where 40 ps gives 8, as CI did, and slow and fs sample 2
   to 10 where CI's 40 ps gave 9. The bound moves the replica's decision at the calibration's
   boundary, always upward, so the bench that judges calibration under mismatch keeps 40 ps.
+
+## A deck stopped at the start on its early-stop condition
+
+- Failed: slow mismatch sample 81 of `make slice-mc` (d69e265, 2026-12-26) printed no figure; its
+  run ended 9 s into the analysis with "condition met: stop when v(fin) > 0.5".
+- Cause: fin reaches the deck through a kit buffer (sg13g2_buf_1) on the bench supply. In the
+  supply ramp at the slow, cold corner its first stage lags, so the output stage's pmos is on and
+  fin follows the supply past 0.5 V before the logic has run.
+- Fix: every cosimulated deck (array.inc, slice, row, ripple) stops only when time > 14 ns, the
+  reset edge, and fin is high (`stop when time > 14n when v(fin) > 0.5`, commit fbcd8dd). Sample
+  81 rerun alone with it: code 11, no search error, ml_diff 626.2 mV; CI of fbcd8dd ran through.
